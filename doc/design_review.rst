@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by hand calculation on the requirements and the
+plan alone. A second set of cases was later found by reading the plan and the specification. Each
+finding below names the test or run that covers it. Where that test comes with a later part, the
+entry says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The PA's resistive load puts its output common mode near 1.7 V, where the limiter's
+       inverters sit with their pfets off and dout sticks. Even a load sized for 0.9 V misses the
+       switching point by up to 0.19 V over supply and resistor corners.
+     - Blocks the lane and offset rows
+     - The PA load is sized for its common mode (0.95 V across it), and a common-mode loop trims
+       the PA tail so that the output sits at the switching point of a replica limiter inverter.
+     - ``dc`` row ``la_cm`` (50 mV, every corner), ``loop`` row ``pm_cm`` (45 deg), lane rows at
+       ss_cold and ff_hot.
+   * - DR2
+     - One RC section cannot both filter the 250 MHz ripple of the first limiter stage and settle
+       within the 8 clocks that the search waits, so the MSB decision still sees the reset rail.
+     - Blocks the offset and lane rows
+     - Two RC sections of about 20 ns a side in ``comp``.
+     - ``comp_check`` (ripple and settling from a rail); the lane rows. The model test of the
+       search over 2 to 14 uA comes with the model.
+   * - DR3
+     - A StrongARM has no DC transfer, so DC runs leave its offset out, and a compact pair refers
+       0.1 to 0.25 uA to the input.
+     - Blocks the offset row
+     - Input pair sized for an offset sigma of 2 mV or less, 0.15 uA of the budget for comparator
+       and sense path, half-LSB cell switched on by done.
+     - ``comp_check`` offset over mismatch samples; the offset row. The clocked bisection inside
+       the offset bench comes with the model.
+   * - DR4
+     - About 200 fF at the input (Miller share of C_gd, DAC cells) with R_F of 25 kOhm leaves
+       230 to 250 MHz at ss_hot, and a TIA biased through R_D alone loses 25 % of its current.
+     - Blocks the bandwidth row at ss_hot
+     - R_F at most 16 kOhm, the input device resized with the Miller share counted, and a pfet
+       source from the bench reference carrying most of the TIA current.
+     - ``ac`` rows at every corner (schematic now, the extracted core once drawn).
+   * - DR5
+     - The dummy TIA lacks the DAC's capacitance, so its damping and zero level differ from the
+       main loop's.
+     - Phase margin of the dummy loop
+     - A replica of the DAC's output capacitance at the dummy input, and margin at ff_cold.
+     - ``loop`` prints the lesser margin of the two TIA loops, at every corner.
+   * - DR6
+     - With the light switched at a fixed 3.0 us, the last decisions see PRBS-7 unless rst_n rises
+       before the bias and filters settle.
+     - Blocks lane rows on late reset
+     - rst_n released at 0.5 us, light switched at 3.7 us, done checked at the switch.
+     - ``lane`` row ``lane_done``; the logic bench's timing of done comes with the model.
+   * - DR7
+     - A comparator firing on the rising edge races the logic's own capture.
+     - Minor
+     - The StrongARM evaluates on the falling edge and the logic samples on the rising edge.
+     - ``comp_check`` and ``cosim_check`` (cmp changes only after falling edges); the flow's
+       half-period input delay comes with the flow.
+   * - DR8
+     - Comparator transients for 150 offset samples bring CI near its 30 minute aim.
+     - Margin on CI time
+     - The comparator bisection runs as short transients in one ngspice process a sample.
+     - Bench times recorded by ``signoff run``; the offset bench is a first cut of DC runs.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - rst_n released before the reference has settled, so the search decides on a moving
+       reference and holds a wrong code.
+     - Offset after a fast power-up
+     - rst_n must stay low for 0.5 us after VDD and ibias are valid (port table). The lane bench
+       ramps the supply at t = 0 and releases rst_n at exactly that limit, and the start-up bench
+       must settle within 0.4 us.
+     - ``startup`` row ``startup_before_reset`` (0.4 us, every corner); ``lane`` rows and its
+       printed final code.
+   * - R2.2
+     - Signed errors pass rows that have only a maximum (offset, model bandwidth error, common
+       mode).
+     - Hides failures
+     - Every such figure is printed as a magnitude, taken before the worst sample is chosen.
+     - ``dc`` prints ``la_cm_mv`` as a magnitude; the offset and model figures come with the model
+       and its own tests.

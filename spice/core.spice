@@ -1,0 +1,24 @@
+.include tia.spice
+.include pa.spice
+
+.subckt core iin fb iref fbd outp outn cms cmr vbn vbp VDD VSS
+
+* main and dummy tia, matched, the dummy mirrored about the pa's axis
+xtia_main iin fb vtia_main vbp VDD VSS tia
+xtia_dummy iref fbd vtia_dummy vbp VDD VSS tia
+
+* dummy input, 100 fF for the photodiode and a copy of the dac's output capacitance
+xc_pd_dummy iref VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xm_dac_replica iref VSS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=8 nf=4 ad=1.16 as=1.74 pd=6.58 ps=9.87
+
+* reference filter, 3 MHz, keeps the dummy's noise out of the pa
+xr_ref vtia_dummy vref VSS sky130_fd_pr__res_high_po w=0.35 l=53
+xc_ref vref VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+xpa vref vtia_main outp outn cms cmr vbn VDD VSS pa
+
+* wire estimates
+cw_main vtia_main VSS 5f
+cw_dummy vtia_dummy VSS 5f
+cw_ref vref VSS 3f
+.ends
