@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 
 include rtl/build.mk
 
-.PHONY: all typ signoff test stimulus sizing
+.PHONY: all typ signoff test stimulus sizing mc
 
 all: rtl
 
@@ -27,3 +27,7 @@ test: rtl
 sizing:
 	signoff sim $(CONFIG) device --corner tt
 	python3 benches/tia_sizing.py build/signoff/dhow_lane.sim.device/spec/device/tt/run.log
+
+# mismatch of the offset, dac and comparator benches, 30 fixed-seed samples at typical
+mc: rtl
+	@for bench in offset dac_check comp_check; do signoff sim $(CONFIG) $$bench --corner tt --samples 30 || exit 1; done

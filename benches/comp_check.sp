@@ -28,7 +28,7 @@ vramp ramp 0 pwl(0 -14m 150n -14m 7.15u 14m 14.15u -14m)
 vstep step 0 pwl(0 -30m 150n -30m 150.1n 2m 1.55u 2m 1.5501u -2m)
 
 * complementary 250 MHz square waves
-vsquare square 0 pulse(0 {vdd} 0 50p 50p 0.95n 2n)
+vsquare square 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
 
 * rails to a 15 mV difference
 vrail_p rail_p 0 pwl(0 {vdd} 100n {vdd} 100.1n {vcm+7.5m})

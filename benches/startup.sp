@@ -1,12 +1,12 @@
 start-up of the lane's self-biased loops after a supply ramp
 .include spice/dhow_lane.spice
 
-* supply and reference ramp together in 0.2 us
-vdd VDD 0 pwl(0 0 0.2u {vdd})
-ibias VDD ibias pwl(0 0 0.2u 20u)
+* supply and reference ramp together in 0.1 us, as in the lane bench
+vdd VDD 0 pwl(0 0 0.1u {vdd})
+ibias VDD ibias pwl(0 0 0.1u 20u)
 rbias VDD ibias 10meg
 cpd iph 0 100f
-iph 0 iph pwl(0 0 0.2u 6u)
+iph 0 iph pwl(0 0 0.1u 6u)
 
 xset5 0 0 0 VDD VDD code5 sky130_fd_sc_hd__buf_1
 xset4 VDD 0 0 VDD VDD code4 sky130_fd_sc_hd__buf_1
@@ -43,7 +43,7 @@ meas tran t_vbn when err_vbn=5m cross=last
 meas tran t_vbp when err_vbp=5m cross=last
 meas tran t_vbd when err_vbd=5m cross=last
 let t_settle = max(max(max(t_tia, t_ref), max(t_outp, t_outn)), max(max(t_vbn, t_vbp), t_vbd))
-let settle_us = (t_settle - 0.2u)*1e6
+let settle_us = (t_settle - 0.1u)*1e6
 print settle_us
 .endc
 .end

@@ -7,12 +7,12 @@
 xtia_main iin fb vtia_main vbp VDD VSS tia
 xtia_dummy iref fbd vtia_dummy vbp VDD VSS tia
 
-* dummy input, 100 fF for the photodiode and a copy of the dac's output capacitance
+* dummy input, 100 fF for the photodiode and 21 fF for the dac's output at code 24
 xc_pd_dummy iref VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xm_dac_replica iref VSS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=8 nf=4 ad=1.16 as=1.74 pd=6.58 ps=9.87
+xc_dac_replica iref VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
-* reference filter, 3 MHz, keeps the dummy's noise out of the pa
-xr_ref vtia_dummy vref VSS sky130_fd_pr__res_high_po w=0.35 l=53
+* reference filter, 6 MHz, keeps the dummy's noise out of the pa and settles in 0.2 us
+xr_ref vtia_dummy vref VSS sky130_fd_pr__res_high_po w=0.35 l=26
 xc_ref vref VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 xpa vref vtia_main outp outn cms cmr vbn VDD VSS pa

@@ -28,7 +28,7 @@ xm_cmlo vcmfb vmir VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.5
 xm_cmtail vcmtail vbn VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole of the common-mode loop
-xc_cm vcmfb VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc_cm vcmfb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * wire estimates
 cw_outp outp VSS 3f

@@ -1,0 +1,79 @@
+# dhow-lane
+
+dhow-lane is one DC-coupled receive lane of a parallel blue-microLED chip-to-chip optical link on
+SKY130 (sky130A) at 1.8 V. A photocurrent swinging between 1 and 11 uA at 500 Mb/s enters a
+common-source shunt-feedback TIA and leaves as a full-swing CMOS bit stream. At start-up a
+successive-approximation search sets a 6-bit current DAC at the TIA input during a 1010 training
+pattern, so that the DAC sinks the average photocurrent and the decision threshold sits between the
+two light levels. The lane works from 1.62 to 1.98 V and from -40 to 85 C.
+
+The lane carries the 4 Gb/s single-ended microLED receiver of "Energy Efficient Integrated
+Circuits and Systems for Communications and Sensing: RF to Optical" (University of Michigan, 2022),
+Chapter II, section 2.2, to SKY130. SKY130's lower f_T cuts the rate to 500 Mb/s. The TIA's input
+device is sized at the transimpedance-to-noise optimum of section 2.2.3, with f_T and the excess
+noise factor taken from nfet_01v8 simulations, and with the Miller share of C_gd counted in the
+input capacitance because in nfet_01v8 it is the largest part of it (`doc/tia_sizing.md`).
+
+```
+ iph (1..11 uA) + 100 fF                         ibias 20 uA      clk 20 MHz
+   |                                                  |                |
+   +--> [tia] ---------------> [pa] ==> [la1] ==> [la2] ==> [la3] ==> [inv] ==> dout, doutb
+   |                             ^        ||
+   |   [dummy tia]--[rc]---------+        ++--> [rc][rc] ==> [strongarm] --> cmp
+   |    100 fF + dac replica                                      |
+   +<-- [dac 6b, 0.25 uA lsb] <-- code[5:0], done <-- [offset_search] <-- clk, rst_n
+```
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| `tia` | `spice/tia.spice` | nfet_01v8 common-source device (28 um), pfet current source from vbp, R_D and R_F of res_high_po |
+| `pa` | `spice/pa.spice` | nfet_01v8_lvt pair with 6.3 kOhm loads, tail trimmed by a common-mode loop to a replica limiter inverter |
+| `core` | `spice/core.spice` | main and dummy TIA, the dummy's 100 fF MIM and DAC replica, its RC filter, the PA |
+| `la_stage`, `la` | `spice/la_stage.spice`, `spice/la.spice` | three pseudo-differential inverter stages with diode and cross-coupled loads |
+| `dac` | `spice/dac.spice` | 63 unit sinks of 0.25 uA and a half-LSB cell, each its own instance, with bit switches |
+| `comp` | `spice/comp.spice` | two RC sections a side, StrongARM deciding on the falling clock edge, SR latch |
+| `bias` | `spice/bias.spice` | the bench's 20 uA in, filtered vbn, vbp and vbd out |
+| `offset_search` | `rtl/offset_search.sv` | the start-up search, run inside ngspice by `d_cosim` and Icarus (`spice/logic.spice`) |
+| `dhow_lane` | `spice/dhow_lane.spice` | the analog lane, with kit standard cells as clock buffer and output drivers |
+| `dhow_lane_top` | `spice/dhow_lane_top.spice` | the lane with its logic |
+
+Every crossing between the logic and an analog block passes through a sky130_fd_sc_hd cell. The
+leaf cells are hand-written SPICE subcircuits. They carry junction areas on every device and
+estimated wire loads on their nodes until they are drawn.
+
+## Ports of `dhow_lane_top`
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| iph | input | photocurrent into the node, 1 to 11 uA, photodiode of 100 fF |
+| ibias | input | 20 uA, sunk by the lane |
+| clk | input | 20 MHz CMOS |
+| rst_n | input | low restarts the search; it must stay low for at least 0.5 us after VDD and ibias are valid |
+| dout, doutb | output | full swing, dout high for the high light level |
+| done | output | high once the DAC code is final, at most 2.8 us after rst_n rises |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+`signoff` is a tool that the project needs: it is installed on the project's machines and is not
+part of this repository. It judges every row of `signoff/dhow_lane.toml` and the locked limits it
+includes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
+means that every failing item is on the pending list, `signoff/pending`, which `make test` prints.
+
+| Command | What it does |
+|---|---|
+| `make typ` | runs the row benches at the typical corner and prints their figures |
+| `make test` | the project's test command: the pytest tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make signoff` | `signoff run` on every configuration |
+| `make mc` | the offset, DAC and comparator benches over 30 fixed-seed mismatch samples at typical |
+| `make sizing` | the device bench and the TIA sizing script |
+| `make stimulus` | writes `tests/cases/lane_light.spice`, the generated light of the lane bench |
+
+CI runs `.ci/run`, which installs what it uses and calls `make test`. The Icarus plug-ins of
+ngspice, Verilator, the kit under `$PDK_ROOT` and `signoff` come with the machine.

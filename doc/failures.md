@@ -1,0 +1,62 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and fix.
+
+## PA tail crushed by the input pair
+
+The first PA (lvt pair of 20 um at 0.25 mA a side, 3.6 kOhm loads) left its tail at 64 mV, and
+the common-mode loop saturated with its output at 1.19 V. Cause: nfet_01v8_lvt at L = 0.35 um
+still has a threshold near 0.53 V, so 12.5 uA/um needs 0.71 V of V_GS, while the TIA output that
+drives the pair sits at 0.78 V. Fix: the pair is 30 um at 5 uA/um, the PA runs at 0.3 mA, and the
+loads are 6.3 kOhm, so that they still drop 0.95 V to the limiter's switching point. The tail now
+has 0.16 V, and the common mode lies within 2 mV of the switching point at tt.
+
+## Input device sized without the Miller share of C_gd
+
+Sized by section 2.2.3 of the reference as written, the input device came out near 48 um with
+R_F of 10.9 kOhm: 100.2 dBOhm and 45.2 nA of input noise in the core. Cause: in nfet_01v8, C_gd
+is 65 % of C_gg, and A0 C_gd is the largest capacitance at the input, which the reference's
+simplified damping and bandwidth neglect. Fix: the sizing script adds A0 C_gd to C_T, which moves
+the optimum to 28 um with R_F of 15.6 kOhm: 103.3 dBOhm and 38.9 nA (`doc/tia_sizing.md`).
+
+## Start-up slower than the reset release
+
+The start-up bench settled 0.435 us after its supply ramp, while the lane bench released rst_n
+0.4 us after its ramp. Cause: the DAC's gate bias vbd settles last, and the TIA output follows the
+DAC current. The PA common-mode loop's 0.5 pF and the dummy's 50 kOhm filter came next. Fix: the
+common-mode capacitor and the filter resistor were halved, both ramps are 0.1 us, and the rule
+for rst_n is now stated on the port: low for at least 0.5 us after VDD and ibias are valid. The
+lane bench releases rst_n exactly there, and the row `startup_before_reset` holds the start-up
+to 0.5 us.
+
+## DAC LSB low and spread
+
+The first DAC's LSB was 4.5 % low, with a sigma of 13 % over mismatch. Cause: the drain-voltage
+error of two mirror copies in series, then the 2 um pfet pair feeding the unit replicas. Fix: a
+pfet pair of 16 by 1 um of its own and 78 unit replicas on vbd. The LSB is 0.2504 uA at tt with a
+sigma of 6.3 %, most of it from the fixed 2 by 0.5 um nfet reference.
+
+## DAC output capacitance
+
+The first DAC put 27.6 fF on the TIA input at code 24. Cause: 0.5 um units and wide bit switches.
+Fix: minimum-width units and switches sized for a 7 mV drop, 21.4 fF. The dummy TIA carries a
+21 fF MIM capacitor as its replica.
+
+## DAC noise above its share
+
+The DAC adds 38 nA rms at code 24 against a planned share of 20 nA. Cause: the long units of
+nfet_01v8 have an excess noise factor near 2. Degeneration and cascodes were tried in scratch
+decks and lost either noise or compliance within 0.4 V of headroom. Not fixed: the lane's input
+noise is 47.5 nA at tt against the 90 nA limit and the 60 nA stretch.
+
+## DAC compliance at the hot corners
+
+Each unit keeps its current within 0.82 % from 0.4 to 1.0 V at tt, but 1.13 to 1.20 % at ss_hot
+and ff_hot, beyond the 1 % aimed at. Cause: the soft knee of one long device near 0.4 V. Not
+fixed in this cut. The TIA input sits near 0.8 V, well above the knee.
+
+## Co-simulated logic run twice
+
+A deck with both a `.tran` card and `run` in its control block ran two analyses, and the second
+found the Icarus simulation already spent (0 inputs and outputs). Fix: every deck that contains
+the logic runs exactly one analysis.
