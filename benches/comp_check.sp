@@ -52,6 +52,7 @@ xload cmp VSS VSS VDD VDD cmp_load sky130_fd_sc_hd__buf_1
 save VDD clk cmp src_p src_n xdut.vfilt2_p xdut.vfilt2_n
 
 * offset: trip points of the up and down ramps, sampled just before the deciding edge
+* their mean cancels the filter lag
 alter vsel_in dc=0
 alter vsel_clk dc=0
 tran 1n 14.2u
@@ -92,14 +93,22 @@ meas tran ripple_v pp v_filt from=1.48u to=1.5u
 let ripple_mv = 1e3*ripple_v
 print ripple_mv
 
-* settling from the rails with the comparator held in reset
+* settling from the rails, sampled just before each deciding edge with the clock running
 alter vsel_in dc=3
-tran 1n 2u
+alter vsel_clk dc=0
+tran 1n 1.2u
 let v_filt = v(xdut.vfilt2_p) - v(xdut.vfilt2_n)
-meas tran v_final find v_filt at=2u
-let v_bound = v_final + 4m
-meas tran t_settle when v_filt=$&v_bound cross=last
-let settle_ns = 1e9*(t_settle - 100n)
+linearize v_filt
+let v_final = v_filt[1174]
+let k_late = 1
+let k = 2
+while k < 23
+  if abs(v_filt[24 + 50*k] - v_final) > 4e-3
+    let k_late = k
+  end
+  let k = k + 1
+end
+let settle_ns = 24 + 50*(k_late + 1) - 100
 print settle_ns
 .endc
 

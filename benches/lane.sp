@@ -9,10 +9,10 @@ ibias VDD ibias pwl(0 0 0.1u 20u)
 rbias VDD ibias 10meg
 cpd iph 0 100f
 
-* 20 MHz clock, and reset released 0.5 us after the supply is valid, through kit cells
+* 20 MHz clock, and reset released 0.7 us after the supply is valid, through kit cells
 vclock clock_source 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 xclock clock_source 0 0 VBENCH VBENCH clk sky130_fd_sc_hd__buf_2
-vreset reset_source 0 pwl(0 0 0.6u 0 0.6001u {vdd})
+vreset reset_source 0 pwl(0 0 0.8u 0 0.8001u {vdd})
 xreset reset_source 0 0 VBENCH VBENCH rst_n sky130_fd_sc_hd__buf_1
 
 xtop iph ibias clk rst_n dout doutb done VDD 0 dhow_lane_top

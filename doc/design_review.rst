@@ -59,7 +59,8 @@ First review
      - With the light switched at a fixed 3.0 us, the last decisions see PRBS-7 unless rst_n rises
        before the bias and filters settle.
      - Blocks lane rows on late reset
-     - rst_n released at 0.5 us, light switched at 3.7 us, done checked at the switch.
+     - rst_n released at 0.8 us (0.7 us after the supply ramp), light switched at 3.7 us, done
+       checked at the switch. done comes at 3.58 us.
      - ``lane`` row ``lane_done``; the logic bench's timing of done comes with the model.
    * - DR7
      - A comparator firing on the rising edge races the logic's own capture.
@@ -89,10 +90,10 @@ Second review
      - rst_n released before the reference has settled, so the search decides on a moving
        reference and holds a wrong code.
      - Offset after a fast power-up
-     - rst_n must stay low for 0.5 us after VDD and ibias are valid (port table). The lane bench
-       ramps the supply at t = 0 and releases rst_n at exactly that limit, and the start-up bench
-       must settle within 0.4 us.
-     - ``startup`` row ``startup_before_reset`` (0.4 us, every corner); ``lane`` rows and its
+     - rst_n must stay low for 0.7 us after VDD and ibias are valid (port table). The lane bench
+       ramps the supply in 0.1 us from t = 0 and releases rst_n at exactly that limit, and the
+       start-up bench must settle within it.
+     - ``startup`` row ``startup_before_reset`` (0.7 us, every corner); ``lane`` rows and its
        printed final code.
    * - R2.2
      - Signed errors pass rows that have only a maximum (offset, model bandwidth error, common

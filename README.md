@@ -51,7 +51,7 @@ estimated wire loads on their nodes until they are drawn.
 | iph | input | photocurrent into the node, 1 to 11 uA, photodiode of 100 fF |
 | ibias | input | 20 uA, sunk by the lane |
 | clk | input | 20 MHz CMOS |
-| rst_n | input | low restarts the search; it must stay low for at least 0.5 us after VDD and ibias are valid |
+| rst_n | input | low restarts the search; it must stay low for at least 0.7 us after VDD and ibias are valid |
 | dout, doutb | output | full swing, dout high for the high light level |
 | done | output | high once the DAC code is final, at most 2.8 us after rst_n rises |
 

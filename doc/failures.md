@@ -24,10 +24,12 @@ the optimum to 28 um with R_F of 15.6 kOhm: 103.3 dBOhm and 38.9 nA (`doc/tia_si
 The start-up bench settled 0.435 us after its supply ramp, while the lane bench released rst_n
 0.4 us after its ramp. Cause: the DAC's gate bias vbd settles last, and the TIA output follows the
 DAC current. The PA common-mode loop's 0.5 pF and the dummy's 50 kOhm filter came next. Fix: the
-common-mode capacitor and the filter resistor were halved, both ramps are 0.1 us, and the rule
-for rst_n is now stated on the port: low for at least 0.5 us after VDD and ibias are valid. The
-lane bench releases rst_n exactly there, and the row `startup_before_reset` holds the start-up
-to 0.5 us.
+common-mode capacitor and the filter resistor were halved and both ramps are 0.1 us, but the
+first full run still settled in 0.555 us at ss_hot and 0.512 us at ss_cold, because vbd carries
+about 8 pF of long unit gates charged by the 20 uA reference. The rule for rst_n is now stated on
+the port: low for at least 0.7 us after VDD and ibias are valid. The lane bench releases rst_n
+exactly there (0.8 us), done still rises at 3.58 us before the switch to PRBS-7 at 3.7 us, and
+the row `startup_before_reset` holds the start-up to 0.7 us.
 
 ## DAC LSB low and spread
 
