@@ -31,7 +31,9 @@ First review
      - One RC section cannot both filter the 250 MHz ripple of the first limiter stage and settle
        within the 8 clocks that the search waits, so the MSB decision still sees the reset rail.
      - Blocks the offset and lane rows
-     - Two RC sections of about 20 ns a side in ``comp``.
+     - Two RC sections a side in ``comp`` (60 kOhm with 0.4 pF, then 180 kOhm). Ripple below 1 mV
+       and settling in 150 ns cannot both be had. The filter settles within the 8 clocks of the
+       wait (324 ns at tt), and the ripple is 3.1 mV peak-to-peak, about 0.03 uA at the input.
      - ``comp_check`` (ripple and settling from a rail); the lane rows. The model test of the
        search over 2 to 14 uA comes with the model.
    * - DR3
@@ -40,8 +42,8 @@ First review
      - Blocks the offset row
      - Input pair sized for an offset sigma of 2 mV or less, 0.15 uA of the budget for comparator
        and sense path, half-LSB cell switched on by done.
-     - ``comp_check`` offset over mismatch samples; the offset row. The clocked bisection inside
-       the offset bench comes with the model.
+     - Row ``comp_offset_sigma`` (2 mV over 30 samples at tt); the offset row. The clocked
+       bisection inside the offset bench comes with the model.
    * - DR4
      - About 200 fF at the input (Miller share of C_gd, DAC cells) with R_F of 25 kOhm leaves
        230 to 250 MHz at ss_hot, and a TIA biased through R_D alone loses 25 % of its current.

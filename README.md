@@ -57,7 +57,55 @@ estimated wire loads on their nodes until they are drawn.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `.ci/run` (`make test`, which runs `signoff run
+signoff/dhow_lane.toml`) on a clean clone of commit 9278cf2, at the five sign-off corners: tt (1.8 V,
+27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot
+(1.98 V, 85 C), with passives following the process. Every figure is from the schematic with
+estimated wire loads: no block is drawn yet, so none comes from an extracted layout, and the lane
+model is not built yet, so none comes from the model. The worst corner is given.
+
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| Differential transimpedance | at least 70 dBOhm | 101.8 dBOhm | ff_hot | schematic |
+| -3 dB bandwidth | at least 300 MHz | 486 MHz | ss_hot | schematic |
+| Input noise, 1 kHz to 1 GHz | at most 90 nA (stretch 60) | 54.3 nA | ff_hot | schematic |
+| TIA loop phase margin, lesser of main and dummy | at least 60 deg | 72.0 deg | ss_cold | schematic |
+| Lane: PRBS-7 bits compared after calibration | at least 254 | 254 | every corner | schematic |
+| Lane: bit errors | 0 | 0 | every corner | schematic |
+| Lane: horizontal eye | at least 0.6 UI | 0.970 UI (0.987 at tt) | ss_cold | schematic |
+| Power while receiving | at most 10 mW at tt | 5.82 mW | tt | schematic |
+| Offset after calibration, 30 samples a corner | at most 0.6 uA | 0.227 uA, first cut (see below) | ff_cold | schematic |
+| Start-up after a supply ramp | at most 5 us | 0.555 us | ss_hot | schematic |
+| PA output common mode against the limiter's switching point | at most 50 mV | 3.7 mV | ss_cold | schematic |
+| PA common-mode loop phase margin | at least 45 deg | 46.8 deg | ff_cold | schematic |
+| done high at the switch to PRBS-7 | 1 | 1 | every corner | schematic |
+| Model bandwidth against the transistors | at most 10 % | not built | | |
+| Logic bench, reset test, flow slack and violations | | not built | | |
+| Q at 1 uA peak-to-peak (stretch) | at least 7 | not built | | |
+
+The offset figure is a first cut. The offset bench runs the successive-approximation decisions at
+DC on the transistors, on the first limiter stage, and measures the threshold left at dout with
+the half-LSB cell on. It leaves out the comparator's own offset, which the clocked bisection and
+the model will add, so the row is met but listed as open work in `signoff/pending`. Before trim
+the offset reaches 1.11 uA (ff_hot). The final code of the lane bench is 22 to 25 over the
+corners for the 6 uA average, against 24 at nominal.
+
+Per corner, from the same run:
+
+| Corner | Transimpedance | Bandwidth | Noise | TIA PM | CM PM | Eye | Power | Code |
+|---|---|---|---|---|---|---|---|---|
+| tt | 103.4 dBOhm | 527 MHz | 47.3 nA | 73.8 deg | 59.3 deg | 0.987 UI | 5.82 mW | 23 |
+| ss_hot | 103.3 dBOhm | 486 MHz | 48.0 nA | 72.6 deg | 75.0 deg | 0.972 UI | 3.91 mW | 24 |
+| ss_cold | 104.9 dBOhm | 541 MHz | 42.0 nA | 72.0 deg | 74.2 deg | 0.970 UI | 3.65 mW | 25 |
+| ff_cold | 103.2 dBOhm | 608 MHz | 47.3 nA | 73.5 deg | 46.8 deg | 0.979 UI | 8.53 mW | 23 |
+| ff_hot | 101.8 dBOhm | 560 MHz | 54.3 nA | 74.7 deg | 62.9 deg | 0.985 UI | 8.60 mW | 22 |
+
+The comparator's offset sigma over 30 samples at tt is judged by the project row
+`comp_offset_sigma` (2 mV), added after that run. The 30-sample figure of 1.87 mV comes from a
+scratch run of the comparator bench with the same seeds, outside CI.
+
+The whole run took about 20 minutes on 8 cores. The lane bench takes about 19 CPU minutes a
+corner, and the offset bench about 10 s a sample.
 
 ## Use
 

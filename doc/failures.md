@@ -62,3 +62,29 @@ fixed in this cut. The TIA input sits near 0.8 V, well above the knee.
 A deck with both a `.tran` card and `run` in its control block ran two analyses, and the second
 found the Icarus simulation already spent (0 inputs and outputs). Fix: every deck that contains
 the logic runs exactly one analysis.
+
+## Comparator hysteresis
+
+The first comparator showed 4.3 mV of hysteresis. Cause: its NAND output latch loaded the two
+StrongARM outputs differently in each state. Fix: inverter buffers between the StrongARM and a
+NOR latch.
+
+## Comparator offset
+
+The first input pair (15 um2 of nfet_01v8_lvt) gave an offset sigma of 3.1 mV. Cause: the pair
+alone gave about 1.9 mV, and the latch nfets at L = 0.15 um added the rest. Fix: a 30 um2 pair
+and latch nfets of 4 by 0.3 um. The sigma is 1.87 mV over 30 samples at tt.
+
+## Comparator filter loaded by the pair
+
+Decisions took 1.3 ns, and a step settled in 424 ns with the clock running. Cause: the pair's gate
+charge pulled the second filter node down by about 0.25 V at each evaluation. Fix: 50 fF MIM
+capacitors returned to the internal evaluation clock cancel the kickback and serve as the second
+filter capacitor, and a self-timed reset holds the StrongARM in reset once it has decided.
+
+## Comparator ripple against settling
+
+Two RC sections cannot both keep the 250 MHz ripple below 1 mV peak-to-peak differential and
+settle within the 8 clocks that the search waits. Below 1 mV, settling takes at least about 320 ns
+for an ideal filter and about 450 ns for a real ladder. Choice: settling within the wait (324 ns
+at tt) with 3.1 mV of ripple, about 0.03 uA at the input.
