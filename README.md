@@ -100,9 +100,9 @@ Per corner, from the same run:
 | ff_cold | 103.2 dBOhm | 608 MHz | 47.3 nA | 73.5 deg | 46.8 deg | 0.979 UI | 8.53 mW | 23 |
 | ff_hot | 101.8 dBOhm | 560 MHz | 54.3 nA | 74.7 deg | 62.9 deg | 0.985 UI | 8.60 mW | 22 |
 
-The comparator's offset sigma over 30 samples at tt is judged by the project row
-`comp_offset_sigma` (2 mV), added after that run. The 30-sample figure of 1.87 mV comes from a
-scratch run of the comparator bench with the same seeds, outside CI.
+The comparator's offset sigma over 30 fixed-seed samples at tt is judged by the project row
+`comp_offset_sigma` (at most 2 mV), added after that run. The next clean-clone run of `.ci/run`, on
+commit fc2e9d3, gave 1.90 mV (schematic) and repeated every other figure above.
 
 The whole run took about 20 minutes on 8 cores. The lane bench takes about 19 CPU minutes a
 corner, and the offset bench about 10 s a sample.

@@ -35,15 +35,16 @@ its 300 MHz at ss_hot after the post amplifier. The core amplifier's open-loop g
 
 Section 2.2.3 assumes that A0 C_gd is small against C_T. In nfet_01v8, C_gd is 65 % of C_gg, so
 the Miller share is the largest capacitance at the input, and the optimum moves to a smaller device.
-Both points were simulated in the lane's core with the real limiter as load (tt, ideal bias
-references, 6 uA DC on the input):
+Both points were simulated once, outside CI, in a scratch copy of the core with the real limiter
+as load (tt, ideal bias references, an ideal 6 uA sink in place of the DAC, so without the DAC's
+noise):
 
 | Input device | R_F | Transimpedance | Bandwidth | Input noise |
 |---|---|---|---|---|
 | 48 um | 10.9 kOhm | 100.2 dBOhm | 552 MHz | 45.2 nA |
 | 28 um (chosen) | 15.6 kOhm | 103.3 dBOhm | 517 MHz | 38.9 nA |
 
-The 28 um device is used. Its loop is overdamped (damping near 1 by equation 2.4, about 80 deg of
-phase margin in `loop`) rather than at 0.71, because the A0 C_gd term of equation 2.4 dominates
-the damping and cannot be lowered without a cascode. The margin above 60 deg is kept for ff_cold,
-where A0 is highest.
+The 28 um device is used. Its loop is overdamped (damping near 1 by equation 2.4, 72 to 75 deg of
+phase margin in `loop` over the corners) rather than at 0.71, because the A0 C_gd term of
+equation 2.4 dominates the damping. Only a cascode on the input device would lower it, and this
+first cut has none.

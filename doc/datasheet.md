@@ -1,0 +1,30 @@
+# dhow-lane datasheet
+
+dhow-lane receives one channel of a parallel blue-microLED link. It turns a photocurrent between
+1 and 11 uA at 500 Mb/s into a full-swing CMOS bit stream on sky130A at 1.62 to 1.98 V and -40 to
+85 C. Its ports, blocks and measured rows are in the README. This sheet records how the lane
+differs from the receiver it carries, the 4 Gb/s single-ended microLED receiver of "Energy
+Efficient Integrated Circuits and Systems for Communications and Sensing: RF to Optical",
+Chapter II, section 2.2, and why.
+
+## Changes from the published receiver
+
+| Part | Published receiver | dhow-lane | Reason |
+|---|---|---|---|
+| Rate | 4 Gb/s | 500 Mb/s | nfet_01v8 reaches an f_T of 33 GHz at the TIA's bias, and the input node holds about 160 fF with the Miller share of C_gd |
+| TIA input device | C_I near 0.3 C_PD | C_I near 0.16 C_PD (28 um) | in nfet_01v8, C_gd is 65 % of C_gg, so A0 C_gd is counted in C_T when the transimpedance-to-noise optimum is found (`doc/tia_sizing.md`) |
+| TIA damping | 0.71 | about 1 (72 deg or more of phase margin) | the A0 C_gd term dominates the damping, and only a cascode on the input device would lower it; this first cut has none |
+| TIA current | drain resistor | pfet source from the bench reference carrying most of it | holds the TIA current over supply and temperature, so that R_D sets the gain |
+| Reference | single-ended, to a mid-supply level | identical dummy TIA with its own 100 fF and a DAC replica, RC filtered | the dummy's output is the main TIA's zero-signal level at every corner |
+| Post amplifier | PA2 with its tail trimmed by the offset loop | lvt pair at one V_GS below the TIA output, loads sized for the limiter's switching point, common-mode loop to a replica inverter | the TIA output sits at only 0.78 to 0.86 V, and the inverter limiter rejects no common mode |
+| Limiter | single-ended LA1 to LA3 | three pseudo-differential inverter stages with diode and cross-coupled loads | a differential path keeps the comparator's sense on duty cycle, and the loads set each stage's common mode |
+| Offset cancellation | digital integrator with a 5-bit resistor DAC, running continuously | successive-approximation search at start-up over a 6-bit current DAC at the TIA input, then held | the lane is DC coupled and the average photocurrent is fixed by the line code, so one search suffices and no loop acts during data |
+| Comparator | StrongARM against a common-mode level | StrongARM between the filtered outputs of the first limiter stage, deciding on the falling clock edge | the filtered difference carries the duty cycle even when that stage limits |
+
+## Operating rules
+
+- rst_n must stay low for at least 0.7 us after VDD and ibias are valid. The search then ends
+  within 2.8 us, and done rises.
+- The light must carry a 1010 pattern from the release of rst_n until done rises.
+- ibias is 20 uA into the lane. vbn, vbp and vbd are derived from it inside the lane, so the TIA
+  and PA currents and the DAC's LSB follow the bench reference.
