@@ -102,7 +102,7 @@ Per corner, from the same run:
 
 The comparator's offset sigma over 30 fixed-seed samples at tt is judged by the project row
 `comp_offset_sigma` (at most 2 mV), added after that run. The next clean-clone run of `.ci/run`, on
-commit fc2e9d3, gave 1.90 mV (schematic) and repeated every other figure above.
+commit fc2e9d3, gave 1.90 mV (schematic) and the same worst-case figure for every other row.
 
 The whole run took about 20 minutes on 8 cores. The lane bench takes about 19 CPU minutes a
 corner, and the offset bench about 10 s a sample.
