@@ -10,14 +10,7 @@ rbias VDD ibias 10meg
 cpd iin 0 100f
 iph 0 iin dc 6u
 
-vhigh vhigh 0 {vdd}
-xset5 0 0 0 VDD VDD code5 sky130_fd_sc_hd__buf_1
-xset4 vhigh 0 0 VDD VDD code4 sky130_fd_sc_hd__buf_1
-xset3 vhigh 0 0 VDD VDD code3 sky130_fd_sc_hd__buf_1
-xset2 0 0 0 VDD VDD code2 sky130_fd_sc_hd__buf_1
-xset1 0 0 0 VDD VDD code1 sky130_fd_sc_hd__buf_1
-xset0 0 0 0 VDD VDD code0 sky130_fd_sc_hd__buf_1
-xseth 0 0 0 VDD VDD half sky130_fd_sc_hd__buf_1
+.include benches/code24.spice
 
 xbias ibias vbn vbp vbd VDD 0 bias
 xdac iin code5 code4 code3 code2 code1 code0 half vbd VDD 0 dac

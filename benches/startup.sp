@@ -8,13 +8,7 @@ rbias VDD ibias 10meg
 cpd iph 0 100f
 iph 0 iph pwl(0 0 0.1u 6u)
 
-xset5 0 0 0 VDD VDD code5 sky130_fd_sc_hd__buf_1
-xset4 VDD 0 0 VDD VDD code4 sky130_fd_sc_hd__buf_1
-xset3 VDD 0 0 VDD VDD code3 sky130_fd_sc_hd__buf_1
-xset2 0 0 0 VDD VDD code2 sky130_fd_sc_hd__buf_1
-xset1 0 0 0 VDD VDD code1 sky130_fd_sc_hd__buf_1
-xset0 0 0 0 VDD VDD code0 sky130_fd_sc_hd__buf_1
-xseth 0 0 0 VDD VDD half sky130_fd_sc_hd__buf_1
+.include benches/code24.spice
 xclock 0 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2
 
 xlane iph ibias clk code5 code4 code3 code2 code1 code0 half cmp dout doutb VDD 0 dhow_lane
