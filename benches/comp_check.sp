@@ -1,6 +1,5 @@
 comparator offset, decision time, ripple and settling
 .include spice/comp.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vcm=0.8
 

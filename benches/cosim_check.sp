@@ -1,5 +1,4 @@
 co-simulation bench of the offset-search logic
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/logic.spice
 
 .param target_lsb=24.5

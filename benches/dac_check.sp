@@ -1,7 +1,6 @@
 dc, noise and capacitance bench of the offset dac and its bias
 .include spice/bias.spice
 .include spice/dac.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param code=0 halfbit=0 viout=0.6
 .param b5={floor(code/32)}
