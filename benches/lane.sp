@@ -26,7 +26,12 @@ xload_done done 0 0 VBENCH VBENCH load_done sky130_fd_sc_hd__buf_1
 save v(dout) v(doutb) v(done) v(VDD) i(vdd) v(xtop.code5) v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)
 
 * the logic runs in icarus, which allows one analysis a process
-tran 10p 4.45u 0 20p
+* ngspice cuts trtol from 7 to 1 wherever xspice devices are present, which nearly doubles the
+* time points; the lane keeps the default, and bypass skips the devices whose terminals have not
+* moved, mostly the static dac units and replicas (doc/attempts/lane_deck_cpu.md)
+set xtrtol=7
+option bypass=1 klu
+tran 10p 4.45u 0 100p
 
 meas tran supply find v(VDD) at=3.7u
 meas tran done_level find v(done) at=3.7u
