@@ -1,7 +1,8 @@
 nfet_01v8 figures for the tia input device, at its current density and vds = vgs
 
-* the tia's own finger, 2 um at 0.15 um, five of them
-.param density=11.25u
+* the tia's own finger, 2 um at 0.15 um, five of them, at the built tia's density
+* (0.498 mA in 16 um); make sizing sweeps the density
+.param density=31.1u
 vdd VDD 0 {vdd}
 iref VDD gate_ref {10*density}
 xm_ref gate_ref gate_ref 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=5 ad=1.45 as=1.74 pd=14.58 ps=17.5

@@ -8,7 +8,8 @@ vdd VDD 0 {vdd}
 ibias VDD ibias 20u
 rbias VDD ibias 10meg
 cpd iin 0 100f
-iph 0 iin dc 6u
+iph 0 iin dc 6u ac 0
+idummy_in 0 iref dc 0 ac 0
 
 .include benches/code24.spice
 
@@ -76,10 +77,36 @@ let gain_phase = 180/pi*cph(gain)
 meas ac phase_cm find gain_phase when gain_mag=1 fall=1
 let pm_cm_deg = 180 + phase_cm
 
+* damping of each closed tia loop, from its transimpedance: |h(0)|/(2|h|) where the phase has
+* turned by 90 degrees, exact for a second-order section
+alter iph ac = 1
+ac dec 40 100k 50g
+alter iph ac = 0
+let h_main = mag(v(xcore.vtia_main))
+let phase_main_h = 180/pi*cph(v(xcore.vtia_main))
+meas ac h0_main find h_main at=1meg
+meas ac phase0_main find phase_main_h at=1meg
+let turned_main = phase0_main - 90
+meas ac h90_main find h_main when phase_main_h=turned_main
+let damping = h0_main/(2*h90_main)
+
+alter idummy_in ac = 1
+ac dec 40 100k 50g
+alter idummy_in ac = 0
+let h_dummy = mag(v(xcore.vtia_dummy))
+let phase_dummy_h = 180/pi*cph(v(xcore.vtia_dummy))
+meas ac h0_dummy find h_dummy at=1meg
+meas ac phase0_dummy find phase_dummy_h at=1meg
+let turned_dummy = phase0_dummy - 90
+meas ac h90_dummy find h_dummy when phase_dummy_h=turned_dummy
+let damping_dummy = h0_dummy/(2*h90_dummy)
+
 let pm_deg = min(ac2.pm_main_deg, ac4.pm_dummy_deg)
 let pm_main_deg = ac2.pm_main_deg
 let pm_dummy_deg = ac4.pm_dummy_deg
 let pm_cm_deg = ac6.pm_cm_deg
-print pm_deg pm_main_deg pm_dummy_deg pm_cm_deg
+let damping = ac7.damping
+let damping_dummy = ac8.damping_dummy
+print pm_deg pm_main_deg pm_dummy_deg pm_cm_deg damping damping_dummy
 .endc
 .end

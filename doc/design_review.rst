@@ -104,3 +104,64 @@ Second review
      - Every such figure is printed as a magnitude, taken before the worst sample is chosen.
      - ``dc`` prints ``la_cm_mv`` as a magnitude; the offset and model figures come with the model
        and its own tests.
+
+Review of the plan for corners, layout, model and logic
+-------------------------------------------------------
+
+The design as it stood after the first landing, with its plan for the work after it, was reviewed
+against the specification. Each case below was worked through from the design's own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR9
+     - CI does not close. The lane deck took 19 to over 30 CPU minutes a corner and passed the
+       30-minute run limit on a slower machine; the comparator's 30 samples cost about 60 CPU
+       minutes; layout, model, flow and fault reruns come on top, and a crossing kept as a sixth
+       corner would rerun every row there.
+     - Blocks CI
+     - The lane deck keeps ngspice's default truncation-error tolerance beside the co-simulated
+       logic, caps its step at 100 ps and bypasses unchanged devices (``doc/attempts/lane_deck_cpu.md``).
+       The comparator's mismatch runs carry only its offset ramp; its timing moved to
+       ``comp_timing``. The crossing that broke a row is kept in a configuration of its own with
+       that row alone. The flow runs on two cores and the faults aim at short benches when they
+       come.
+     - The clean-clone CI run and its bench times in ``doc/ci_time.md``.
+   * - DR10
+     - Averages that sit on DAC steps make every trial a tie, so the logic bench cannot tell a
+       search that never tries the LSB from a correct one.
+     - Hides a logic fault
+     - Averages half an LSB from a step, codes of both parities, the expected code from the
+       model's bit currents, done checked on its clock edge.
+     - The logic bench and its planted fault, which come with the model.
+   * - DR11
+     - Planted faults that no row can see: a PA pair drawn without its common centroid, a load
+       trimmed away by the search, DAC bits 5 and 4 swapped.
+     - Faults that prove nothing
+     - Faults aimed at rows that see them, each confirmed with ``signoff sim``; a row on the DAC's
+       bit currents against their binary weights.
+     - The faults check of ``signoff run``, with the drawn core, the model and the logic bench.
+   * - DR12
+     - Each block's current was unseen by any row. A review run at tt gave 0.51 mA for each TIA,
+       0.37 mA for the PA and 1.69 mA for the limiter, against budgets of 0.7, 0.5 and 0.8 mA.
+     - Misses the specification's budget
+     - The limiter and the PA's replica inverter scaled down together, so that each stage keeps
+       its g_m over C.
+     - ``current`` rows ``current_tia_main``, ``current_tia_dummy``, ``current_pa`` and
+       ``current_la`` at tt.
+   * - DR13
+     - The TIA sizing took its device figures at 57 % of the built device's current density and
+       let the current grow with the width, and the loop was near a damping of 1 rather than
+       0.71.
+     - Sizing not at its stated optimum
+     - Device figures over density, the sweep at the TIA's fixed current, a 20 fF capacitor at
+       each TIA output and a replica of the PA's input at the dummy's output
+       (``doc/tia_sizing.md``).
+     - ``make sizing``; ``loop`` rows ``tia_damping`` and ``tia_damping_dummy`` (0.65 to 0.85 at
+       tt) and ``tia_phase_margin`` at every corner.

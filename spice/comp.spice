@@ -3,14 +3,14 @@
 .subckt comp inp inn clk cmp VDD VSS
 
 * averaging filter, inp side
-xr1_p inp vfilt1_p VSS sky130_fd_pr__res_high_po w=1 l=183.6 ; 60k, light load on the first limiting stage
-xc1_p vfilt1_p VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4p, 24 ns with xr1_p
-xr2_p vfilt1_p vfilt2_p VSS sky130_fd_pr__res_high_po w=0.69 l=381 ; 180k, 23 ns with xcomp_p and the gate, light load on xc1_p
+xr1_p inp vfilt1_p VSS sky130_fd_pr__res_high_po w=1 l=146.9 ; 48k, light load on the first limiting stage, settles within the search's wait at ss
+xc1_p vfilt1_p VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4p, 19 ns with xr1_p
+xr2_p vfilt1_p vfilt2_p VSS sky130_fd_pr__res_high_po w=0.69 l=304.8 ; 144k, 18 ns with xcomp_p and the gate, light load on xc1_p
 
 * averaging filter, inn side
-xr1_n inn vfilt1_n VSS sky130_fd_pr__res_high_po w=1 l=183.6 ; matched to xr1_p
+xr1_n inn vfilt1_n VSS sky130_fd_pr__res_high_po w=1 l=146.9 ; matched to xr1_p
 xc1_n vfilt1_n VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; matched to xc1_p
-xr2_n vfilt1_n vfilt2_n VSS sky130_fd_pr__res_high_po w=0.69 l=381 ; matched to xr2_p
+xr2_n vfilt1_n vfilt2_n VSS sky130_fd_pr__res_high_po w=0.69 l=304.8 ; matched to xr2_p
 
 * clock inverter
 xclk_n clk_n clk VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; two gate inputs

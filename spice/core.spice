@@ -11,6 +11,9 @@ xtia_dummy iref fbd vtia_dummy vbp VDD VSS tia
 xc_pd_dummy iref VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xc_dac_replica iref VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
+* dummy output, 67 fF for the pa's input that loads the main tia, so both loops are damped alike
+xc_pa_replica vtia_dummy VSS sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
+
 * reference filter, 6 MHz, keeps the dummy's noise out of the pa and settles in 0.2 us
 xr_ref vtia_dummy vref VSS sky130_fd_pr__res_high_po w=0.35 l=26
 xc_ref vref VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

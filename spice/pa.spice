@@ -17,8 +17,8 @@ xr_sp outp cms VSS sky130_fd_pr__res_high_po w=0.35 l=40
 xr_sn outn cms VSS sky130_fd_pr__res_high_po w=0.35 l=40
 
 * replica of the limiter's main inverter, input tied to output, gives its switching point
-xm_repn vsw vsw VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_repp vsw vsw VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_repn vsw vsw VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  ; equal to the limiter's xm_mnp
+xm_repp vsw vsw VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38  ; equal to the limiter's xm_mpp
 
 * common-mode amplifier, cmr high raises vcmfb and so the tail current
 xm_cmp vmir cmr vcmtail VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,7 +28,7 @@ xm_cmlo vcmfb vmir VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.5
 xm_cmtail vcmtail vbn VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole of the common-mode loop
-xc_cm vcmfb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc_cm vcmfb VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  ; 0.49 pF, about 60 deg at ff, -40 C, 1.98 V, high r and c, where 0.25 pF missed 45
 
 * wire estimates
 cw_outp outp VSS 3f

@@ -88,3 +88,38 @@ Two RC sections cannot both keep the 250 MHz ripple below 1 mV peak-to-peak diff
 settle within the 8 clocks that the search waits. Below 1 mV, settling takes at least about 320 ns
 for an ideal filter and about 450 ns for a real ladder. Choice: settling within the wait (324 ns
 at tt) with 3.1 mV of ripple, about 0.03 uA at the input.
+
+The first filter (60 and 180 kOhm) then settled in 424 ns at ss_hot and at two crossings, past
+the 375 ns between a code change and the deciding edge. Cause: the high-resistance corner slows
+both sections by about 15 %, and the settling figure moves in whole clock periods. Fix: both
+resistors 20 % lower (48 and 144 kOhm). The filter now settles by 324 ns at every corner and
+crossing (row `comp_settle`), with at most 9.6 mV of ripple at ff_cold, about 0.1 uA at the
+input.
+
+## TIA input device sized at the wrong current density
+
+The first sizing took the device figures at 11.25 uA/um, while the built 28 um device ran at about
+18 uA/um, and its sweep let the TIA current grow with the width although the pfet source holds it
+fixed. Cause: one device-bench point, chosen before the TIA current was known. Fix: the device
+bench runs over 6 to 50 uA/um, and the sweep holds the TIA's 0.498 mA, judging each width with the
+figures of its own density. The optimum moved to 14.5 um, and the device is now 16 um, within
+0.4 % of it, with R_F of 18.6 kOhm (`doc/tia_sizing.md`).
+
+## TIA loops overdamped, the dummy most
+
+The main TIA's loop had a damping of 0.85 and the dummy's 1.28 at tt, against 0.71. Cause: in
+nfet_01v8 the Miller term A0 C_gd of equation 2.4 dominates, so the damping grows with the square
+root of the amplifier's gain-bandwidth, and the dummy, which drives only its reference filter,
+had about half the main TIA's output capacitance. Fix: a 20 fF MIM capacitor at each TIA output
+and a 67 fF MIM replica of the post amplifier's input at the dummy's output. Both loops are now
+near 0.71 at tt.
+
+## PA common-mode loop margin at fast and cold
+
+The PA common-mode loop had 42 degrees of margin at ff, -40 C, 1.98 V with high resistance and
+capacitance, against the project's 45, and 43 degrees at the sign-off corner ff_cold once the TIA
+was resized. Cause: the fast, cold corner raises the common-mode amplifier's gain, and the loop's
+unity-gain frequency came close to the PA's output pole. Fix: the dominant-pole capacitor doubled
+to 0.49 pF, which halves the unity-gain frequency. The loop now has at least 60 degrees at every
+corner and crossing, and start-up does not move, because the PA outputs follow the TIA and vbd
+there, not this loop (`doc/crossings.md`).

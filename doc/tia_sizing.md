@@ -1,50 +1,76 @@
-# TIA input device and feedback resistor
+# TIA input device, feedback resistor and damping
 
 The main and dummy TIAs are common-source shunt-feedback amplifiers (`spice/tia.spice`). The input
 device and R_F are sized at the transimpedance-to-noise optimum of "Energy Efficient Integrated
-Circuits and Systems for Communications and Sensing: RF to Optical", section 2.2.3: R_F from the
-bandwidth (its equation 2.7), the input noise from its equation 2.15, and the damping from its
-equation 2.4. The figure of merit is R_F over the rms input noise, swept over C_I.
+Circuits and Systems for Communications and Sensing: RF to Optical", section 2.2.3, and the loop is
+held at a damping of 0.71 by the amplifier's own pole. The figure of merit is R_F over the rms
+input noise of equation 2.15, swept over C_I.
+
+## Method
+
+The TIA current is fixed by the circuit: the pfet source mirrors the bench reference and R_D adds a
+small share, so the input device carries 0.498 mA at tt whatever its width. The sweep over C_I
+therefore holds that current, and each width is judged with the device figures of its own current
+density. `benches/device.sp` biases one nfet_01v8 of the TIA's own finger (2 um by 0.15 um) with
+V_DS equal to V_GS, as in the TIA, and `make sizing` runs it at 14 densities from 6 to 50 uA/um.
+`benches/tia_sizing.py` interpolates those figures at the density I_TIA / W of every width, so the
+density at which a device is judged is the density at which it runs.
+
+For each width the script takes g_m = (g_m/I_D) I_TIA and A0 = g_m R_OUT, with R_OUT = 2.4 kOhm read
+from the built TIA's operating point. Equations 2.3 and 2.4, with the Miller term A0 C_gd kept,
+are then solved together for R_F and the amplifier pole omega_A that give omega_n = 2 pi 600 MHz
+at a damping of 0.71. This gives the output capacitance C_D = 1 / (R_OUT omega_A) and the
+gain-bandwidth GBW = g_m / (2 pi C_D) that enter equation 2.15. The TIA alone is sized for 600 MHz
+so that the lane keeps its 300 MHz at ss_hot after the post amplifier. The capacitance at the input
+besides the device is 124 fF (the 100 fF photodiode, 21 fF of DAC cells at code 24, 3 fF of
+wiring).
 
 ## Device figures
 
-`benches/device.sp` biases one nfet_01v8 of the TIA's own finger (2 um by 0.15 um) at the TIA's
-current density with V_DS equal to V_GS, as in the TIA where input and output sit at the same DC
-level. Run `make sizing` (bench `device` at tt, then `benches/tia_sizing.py` on its log).
+From `make sizing` at tt, schematic.
 
-| Figure | tt, schematic |
-|---|---|
-| Current density | 11.25 uA/um |
-| V_GS | 0.780 V |
-| f_T = g_m / (2 pi C_gg) | 33.3 GHz |
-| C_gg | 0.712 fF/um |
-| C_gd, from the drain's reactive current at 100 MHz | 0.464 fF/um |
-| g_m / I_D | 13.2 /V |
-| Gamma, white drain noise at 1.5 to 2.5 GHz over 4kT g_m | 1.48 |
+| Density | V_GS | f_T | g_m / I_D | C_gg | C_gd | Gamma |
+|---|---|---|---|---|---|---|
+| 10 uA/um | 0.771 V | 30.8 GHz | 13.7 /V | 0.707 fF/um | 0.461 fF/um | 1.46 |
+| 18 uA/um | 0.816 V | 44.3 GHz | 11.4 /V | 0.735 fF/um | 0.478 fF/um | 1.57 |
+| 30 uA/um | 0.865 V | 57.8 GHz | 9.19 /V | 0.759 fF/um | 0.493 fF/um | 1.62 |
+| 35 uA/um | 0.882 V | 61.9 GHz | 8.51 /V | 0.766 fF/um | 0.497 fF/um | 1.63 |
 
-## Optimum
+C_gd, taken from the drain's reactive current at 100 MHz, is 65 % of C_gg at every density.
 
-The capacitance at the input besides the device is 123 fF: the 100 fF photodiode, 18 fF of DAC
-cells that are on, and 5 fF of wiring. The TIA alone is sized for 600 MHz, so that the lane keeps
-its 300 MHz at ss_hot after the post amplifier. The core amplifier's open-loop gain A0 is about 13.
+## Optimum and the built device
 
-| Form of C_T | C_I | C_I / C_PD | W | R_F | Damping (2.4) |
+| Width | Density | R_F | C_D for 0.71 | Input noise (2.15) | R_F / noise against the optimum |
 |---|---|---|---|---|---|
-| C_PD + C_I, as in section 2.2.3 | 44 fF | 0.36 | 62 um | 29.2 kOhm | 3.31 |
-| C_PD + C_I + A0 C_gd | 20 fF | 0.16 | 28 um | 15.6 kOhm | 1.03 |
+| 12 um | 41.5 uA/um | 19.0 kOhm | 119 fF | 42.4 nA | 0.985 |
+| 14.5 um (optimum) | 34.3 uA/um | 18.8 kOhm | 130 fF | 41.4 nA | 1 |
+| 16 um (built) | 31.1 uA/um | 18.6 kOhm | 137 fF | 41.1 nA | 0.996 |
+| 20 um | 24.9 uA/um | 17.6 kOhm | 155 fF | 40.5 nA | 0.958 |
+| 28 um (first cut) | 17.8 uA/um | 15.5 kOhm | 192 fF | 40.7 nA | 0.837 |
 
-Section 2.2.3 assumes that A0 C_gd is small against C_T. In nfet_01v8, C_gd is 65 % of C_gg, so
-the Miller share is the largest capacitance at the input, and the optimum moves to a smaller device.
-Both points were simulated once, outside CI, in a scratch copy of the core with the real limiter
-as load (tt, ideal bias references, an ideal 6 uA sink in place of the DAC, so without the DAC's
-noise):
+The optimum is flat, and 16 um (eight 2 um fingers) lies within 0.4 % of it, with C_I = 0.10 C_PD.
+R_F is 18.6 kOhm (res_high_po, 0.69 by 38.2 um).
 
-| Input device | R_F | Transimpedance | Bandwidth | Input noise |
-|---|---|---|---|---|
-| 48 um | 10.9 kOhm | 100.2 dBOhm | 552 MHz | 45.2 nA |
-| 28 um (chosen) | 15.6 kOhm | 103.3 dBOhm | 517 MHz | 38.9 nA |
+The first cut took the device figures at 11.25 uA/um, 57 % of the density at which its 28 um
+device ran, and let the current grow with the width in the sweep, so that every wider device looked
+faster than the circuit could make it. At the TIA's fixed current a narrower device runs at a higher
+density and f_T, which moves the optimum from 28 um to 14.5 um.
 
-The 28 um device is used. Its loop is overdamped (damping near 1 by equation 2.4, 72 to 75 deg of
-phase margin in `loop` over the corners) rather than at 0.71, because the A0 C_gd term of
-equation 2.4 dominates the damping. Only a cascode on the input device would lower it, and this
-first cut has none.
+## Damping
+
+The main TIA's output carries the post amplifier's input pair, about 67 fF, besides its own drains,
+R_D, R_F and wiring. A 20 fF MIM capacitor in each TIA (`xc_comp`) brings C_D to the value that the
+sizing asks for. The dummy TIA drives only its reference filter, so its output carries a 67 fF MIM
+replica of the post amplifier's input (`xc_pa_replica` in `spice/core.spice`), as its input carries
+a replica of the DAC's output capacitance. Both loops are then damped alike.
+
+The `loop` bench prints each loop's damping from its closed-loop transimpedance, |H(0)| over twice
+|H| where the phase has turned by 90 degrees, which is exact for a second-order section. Rows hold
+both between 0.65 and 0.85 at tt, and the phase-margin row holds 60 degrees at every corner.
+
+| Corner | Damping, main | Damping, dummy | Phase margin, lesser loop |
+|---|---|---|---|
+| tt | 0.711 | 0.709 | 68.8 deg |
+
+Scratch runs of `loop` at tt, schematic, while the values were chosen. The figures at every corner
+are in the README's results, from the clean-clone run.
