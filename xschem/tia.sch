@@ -1,0 +1,69 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tia, common-source shunt-feedback amplifier, main and dummy alike
+1.62 to 1.98 V, 0.51 mA at tt, 0.41 mA of it through m_src
+A0 about 13, R_F 15.6 kOhm
+in the lane at tt, 100 fF at in: 14.3 kOhm to out, -3 dB at 625 MHz} -600 -740 0 0 0.3 0.3 {}
+T {nrd and nrs are the models' own 0.14 / W on every fet. The symbols' 0.29 / W
+would about double the source and drain resistance and change the circuit.} -600 -580 0 0 0.2 0.2 {}
+C {ipin.sym} -520 -440 0 0 {name=p1 lab=in}
+C {iopin.sym} -540 -400 0 0 {name=p2 lab=fb}
+C {opin.sym} -540 -360 0 0 {name=p3 lab=out}
+C {ipin.sym} -520 -320 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -540 -280 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -540 -240 0 0 {name=p6 lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=m_in W=28 L=0.15 nf=14 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+N 20 -70 20 -90 {}
+C {lab_pin.sym} 20 -90 0 1 {name=l8 lab=out}
+C {lab_pin.sym} -20 -40 0 0 {name=l9 lab=in}
+N 20 -40 110 -40 {}
+C {lab_pin.sym} 110 -40 0 1 {name=l10 lab=VSS}
+N 20 -10 20 10 {}
+C {lab_pin.sym} 20 10 0 1 {name=l11 lab=VSS}
+T {input device at the transimpedance-to-noise optimum with the Miller share of C_gd, C_I 0.16 C_PD
+sensitive node at the gate: keep the photodiode and DAC wiring short} 200 -60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=m_src W=45 L=0.3 nf=15 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
+N 20 -270 20 -290 {}
+C {lab_pin.sym} 20 -290 0 1 {name=l4 lab=VDD}
+C {lab_pin.sym} -20 -240 0 0 {name=l5 lab=vbp}
+N 20 -240 110 -240 {}
+C {lab_pin.sym} 110 -240 0 1 {name=l6 lab=VDD}
+N 20 -210 20 -190 {}
+C {lab_pin.sym} 20 -190 0 1 {name=l7 lab=out}
+T {current source, carries most of the current, so that r_d sets the gain and not the current} 200 -260 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 0 -440 2 0 {name=r_d W=0.69 L=20 model=res_high_po}
+N 0 -470 0 -490 {}
+C {lab_pin.sym} 0 -490 0 1 {name=l1 lab=VDD}
+N 0 -410 0 -390 {}
+C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=out}
+N 20 -440 110 -440 {}
+C {lab_pin.sym} 110 -440 0 1 {name=l3 lab=VSS}
+T {drain load, about 10 kOhm, keeps A0 near 13 with the devices' own output resistance} 200 -460 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 0 160 2 0 {name=r_f W=0.69 L=32 model=res_high_po}
+N 0 130 0 110 {}
+C {lab_pin.sym} 0 110 0 1 {name=l12 lab=out}
+N 0 190 0 210 {}
+C {lab_pin.sym} 0 210 0 1 {name=l13 lab=fb}
+N 20 160 110 160 {}
+C {lab_pin.sym} 110 160 0 1 {name=l14 lab=VSS}
+T {feedback, 15.6 kOhm from the same optimum} 200 140 0 0 0.2 0.2 {}
+
+C {capa.sym} 0 360 0 0 {name=cw_in value=3f}
+N 0 330 0 310 {}
+C {lab_pin.sym} 0 310 0 1 {name=l15 lab=in}
+N 0 390 0 410 {}
+C {lab_pin.sym} 0 410 0 1 {name=l16 lab=VSS}
+C {capa.sym} 400 360 0 0 {name=cw_out value=4f}
+N 400 330 400 310 {}
+C {lab_pin.sym} 400 310 0 1 {name=l17 lab=out}
+N 400 390 400 410 {}
+C {lab_pin.sym} 400 410 0 1 {name=l18 lab=VSS}
+T {wire estimates, removed once the extracted netlist replaces them} 200 460 0 0 0.2 0.2 {}

@@ -28,20 +28,29 @@ input capacitance because in nfet_01v8 it is the largest part of it (`doc/tia_si
 
 | Cell | File | Contents |
 |---|---|---|
-| `tia` | `spice/tia.spice` | nfet_01v8 common-source device (28 um), pfet current source from vbp, R_D and R_F of res_high_po |
-| `pa` | `spice/pa.spice` | nfet_01v8_lvt pair with 6.3 kOhm loads, tail trimmed by a common-mode loop to a replica limiter inverter |
-| `core` | `spice/core.spice` | main and dummy TIA, the dummy's 100 fF MIM and DAC replica, its RC filter, the PA |
-| `la_stage`, `la` | `spice/la_stage.spice`, `spice/la.spice` | three pseudo-differential inverter stages with diode and cross-coupled loads |
-| `dac` | `spice/dac.spice` | 63 unit sinks of 0.25 uA and a half-LSB cell, each its own instance, with bit switches |
-| `comp` | `spice/comp.spice` | two RC sections a side, StrongARM deciding on the falling clock edge, SR latch |
-| `bias` | `spice/bias.spice` | the bench's 20 uA in, filtered vbn, vbp and vbd out |
+| `tia` | `xschem/tia.sch` | nfet_01v8 common-source device (28 um), pfet current source from vbp, R_D and R_F of res_high_po |
+| `pa` | `xschem/pa.sch` | nfet_01v8_lvt pair with 6.3 kOhm loads, tail trimmed by a common-mode loop to a replica limiter inverter |
+| `core` | `xschem/core.sch` | main and dummy TIA, the dummy's 100 fF MIM and DAC replica, its RC filter, the PA |
+| `la_stage`, `la` | `xschem/la_stage.sch`, `xschem/la.sch` | three pseudo-differential inverter stages with diode and cross-coupled loads |
+| `dac` | `xschem/dac.sch` | 63 unit sinks of 0.25 uA and a half-LSB cell, each its own instance, with bit switches |
+| `comp` | `xschem/comp.sch` | two RC sections a side, StrongARM deciding on the falling clock edge, SR latch |
+| `bias` | `xschem/bias.sch` | the bench's 20 uA in, filtered vbn, vbp and vbd out |
 | `offset_search` | `rtl/offset_search.sv` | the start-up search, run inside ngspice by `d_cosim` and Icarus (`spice/logic.spice`) |
 | `dhow_lane` | `spice/dhow_lane.spice` | the analog lane, with kit standard cells as clock buffer and output drivers |
 | `dhow_lane_top` | `spice/dhow_lane_top.spice` | the lane with its logic |
 
 Every crossing between the logic and an analog block passes through a sky130_fd_sc_hd cell. The
-leaf cells are hand-written SPICE subcircuits. They carry junction areas on every device and
-estimated wire loads on their nodes until they are drawn.
+leaf cells are xschem schematics on the kit's device symbols, each with a symbol of its own. They
+carry estimated wire loads on their nodes until they are drawn. `make netlist` writes the netlists
+of core, la, dac, comp and bias into `spice/`, with tia, pa and la_stage inside the cells that use
+them. The benches include these files and signoff reads them, so they are committed, and they are
+never edited by hand: `tests/test_netlist.py` fails when they differ from the schematics. The lane
+itself (`dhow_lane`, `dhow_lane_top`) and the logic wrapper stay hand-written SPICE.
+
+The devices keep the kit symbols' junction areas, computed from W and nf, except for the four
+multi-finger devices of the PA, whose perimeters are given as in the first hand-written netlist.
+nrd and nrs are set to the models' own default of 0.14/W on every transistor, because the
+symbols' 0.29/W would about double the source and drain resistance and move the lane's figures.
 
 ## Ports of `dhow_lane_top`
 
@@ -122,6 +131,7 @@ means that every failing item is on the pending list, `signoff/pending`, which `
 | `make mc` | the offset, DAC and comparator benches over 30 fixed-seed mismatch samples at typical |
 | `make sizing` | the device bench and the TIA sizing script |
 | `make stimulus` | writes `tests/cases/lane_light.spice`, the generated light of the lane bench |
+| `make netlist` | writes the leaf netlists in `spice/` from the schematics in `xschem/` with xschem |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. The Icarus plug-ins of
 ngspice, Verilator, the kit under `$PDK_ROOT` and `signoff` come with the machine.

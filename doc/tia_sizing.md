@@ -1,6 +1,6 @@
 # TIA input device and feedback resistor
 
-The main and dummy TIAs are common-source shunt-feedback amplifiers (`spice/tia.spice`). The input
+The main and dummy TIAs are common-source shunt-feedback amplifiers (`xschem/tia.sch`). The input
 device and R_F are sized at the transimpedance-to-noise optimum of "Energy Efficient Integrated
 Circuits and Systems for Communications and Sensing: RF to Optical", section 2.2.3: R_F from the
 bandwidth (its equation 2.7), the input noise from its equation 2.15, and the damping from its
