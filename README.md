@@ -134,4 +134,4 @@ means that every failing item is on the pending list, `signoff/pending`, which `
 | `make netlist` | writes the leaf netlists in `spice/` from the schematics in `xschem/` with xschem |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. The Icarus plug-ins of
-ngspice, Verilator, the kit under `$PDK_ROOT` and `signoff` come with the machine.
+ngspice, Verilator, xschem, the kit under `$PDK_ROOT` and `signoff` come with the machine.
