@@ -20,33 +20,33 @@ C {iopin.sym} -660 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -660 200 0 0 {name=p6 lab=VSS}
 
 T {averaging filter, inp side} -60 -150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 2 0 {name=r1_p W=1 L=183.6 model=res_high_po}
+C {sky130_fd_pr/res_high_po.sym} 0 0 2 0 {name=r1_p W=1 L=146.9 model=res_high_po}
 N 0 -30 0 -50 {}
 C {lab_pin.sym} 0 -50 0 1 {name=l1 lab=inp}
 N 0 30 0 50 {}
 C {lab_pin.sym} 0 50 0 1 {name=l2 lab=vfilt1_p}
 N 20 0 110 0 {}
 C {lab_pin.sym} 110 0 0 1 {name=l3 lab=VSS}
-T {60 kOhm, light load on the first limiting stage} 200 -20 0 0 0.2 0.2 {}
+T {48 kOhm, light load on the first limiting stage; with r2_p the filter settles within the search's wait at ss} 200 -20 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=c1_p W=14 L=14 MF=1 model=cap_mim_m3_1}
 N 0 170 0 150 {}
 C {lab_pin.sym} 0 150 0 1 {name=l4 lab=vfilt1_p}
 N 0 230 0 250 {}
 C {lab_pin.sym} 0 250 0 1 {name=l5 lab=VSS}
-T {0.4 pF, 24 ns with r1_p} 200 180 0 0 0.2 0.2 {}
+T {0.4 pF, 19 ns with r1_p} 200 180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 400 2 0 {name=r2_p W=0.69 L=381 model=res_high_po}
+C {sky130_fd_pr/res_high_po.sym} 0 400 2 0 {name=r2_p W=0.69 L=304.8 model=res_high_po}
 N 0 370 0 350 {}
 C {lab_pin.sym} 0 350 0 1 {name=l6 lab=vfilt1_p}
 N 0 430 0 450 {}
 C {lab_pin.sym} 0 450 0 1 {name=l7 lab=vfilt2_p}
 N 20 400 110 400 {}
 C {lab_pin.sym} 110 400 0 1 {name=l8 lab=VSS}
-T {180 kOhm, 23 ns with comp_p and the gate, light load on c1_p} 200 380 0 0 0.2 0.2 {}
+T {144 kOhm, 18 ns with comp_p and the gate, light load on c1_p} 200 380 0 0 0.2 0.2 {}
 
 T {averaging filter, inn side} -60 490 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 2 0 {name=r1_n W=1 L=183.6 model=res_high_po}
+C {sky130_fd_pr/res_high_po.sym} 0 600 2 0 {name=r1_n W=1 L=146.9 model=res_high_po}
 N 0 570 0 550 {}
 C {lab_pin.sym} 0 550 0 1 {name=l9 lab=inn}
 N 0 630 0 650 {}
@@ -62,7 +62,7 @@ N 0 830 0 850 {}
 C {lab_pin.sym} 0 850 0 1 {name=l13 lab=VSS}
 T {matched to c1_p} 200 780 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 1000 2 0 {name=r2_n W=0.69 L=381 model=res_high_po}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 2 0 {name=r2_n W=0.69 L=304.8 model=res_high_po}
 N 0 970 0 950 {}
 C {lab_pin.sym} 0 950 0 1 {name=l14 lab=vfilt1_n}
 N 0 1030 0 1050 {}

@@ -61,6 +61,13 @@ N 0 880 0 900 {}
 C {lab_pin.sym} 0 900 0 1 {name=l16 lab=VSS}
 T {21 fF for the DAC's output at code 24} 260 830 0 0 0.2 0.2 {}
 
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 850 0 0 {name=c_pa_replica W=5.66 L=5.66 MF=1 model=cap_mim_m3_1}
+N 700 820 700 800 {}
+C {lab_pin.sym} 700 800 0 1 {name=l37 lab=vtia_dummy}
+N 700 880 700 900 {}
+C {lab_pin.sym} 700 900 0 1 {name=l38 lab=VSS}
+T {67 fF for the PA's input that loads the main TIA, so both loops are damped alike} 760 830 0 0 0.2 0.2 {}
+
 C {sky130_fd_pr/res_high_po.sym} 0 1050 2 0 {name=r_ref W=0.35 L=26 model=res_high_po}
 N 0 1020 0 1000 {}
 C {lab_pin.sym} 0 1000 0 1 {name=l17 lab=vtia_dummy}

@@ -17,7 +17,7 @@ C {ipin.sym} -520 -320 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -540 -280 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -540 -240 0 0 {name=p6 lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=m_in W=28 L=0.15 nf=14 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=m_in W=16 L=0.15 nf=8 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 -70 20 -90 {}
 C {lab_pin.sym} 20 -90 0 1 {name=l8 lab=out}
 C {lab_pin.sym} -20 -40 0 0 {name=l9 lab=in}
@@ -25,7 +25,7 @@ N 20 -40 110 -40 {}
 C {lab_pin.sym} 110 -40 0 1 {name=l10 lab=VSS}
 N 20 -10 20 10 {}
 C {lab_pin.sym} 20 10 0 1 {name=l11 lab=VSS}
-T {input device at the transimpedance-to-noise optimum with the Miller share of C_gd, C_I 0.16 C_PD
+T {input device at the transimpedance-to-noise optimum at the TIA's fixed current, C_I 0.10 C_PD
 sensitive node at the gate: keep the photodiode and DAC wiring short} 200 -60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=m_src W=45 L=0.3 nf=15 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
@@ -45,16 +45,23 @@ N 0 -410 0 -390 {}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=out}
 N 20 -440 110 -440 {}
 C {lab_pin.sym} 110 -440 0 1 {name=l3 lab=VSS}
-T {drain load, about 10 kOhm, keeps A0 near 13 with the devices' own output resistance} 200 -460 0 0 0.2 0.2 {}
+T {drain load, about 10 kOhm, keeps A0 near 11 with the devices' own output resistance} 200 -460 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 160 2 0 {name=r_f W=0.69 L=32 model=res_high_po}
+C {sky130_fd_pr/res_high_po.sym} 0 160 2 0 {name=r_f W=0.69 L=38.2 model=res_high_po}
 N 0 130 0 110 {}
 C {lab_pin.sym} 0 110 0 1 {name=l12 lab=out}
 N 0 190 0 210 {}
 C {lab_pin.sym} 0 210 0 1 {name=l13 lab=fb}
 N 20 160 110 160 {}
 C {lab_pin.sym} 110 160 0 1 {name=l14 lab=VSS}
-T {feedback, 15.6 kOhm from the same optimum} 200 140 0 0 0.2 0.2 {}
+T {feedback, 18.6 kOhm from the same optimum} 200 140 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -860 0 0 {name=c_comp W=3.1 L=3.1 MF=1 model=cap_mim_m3_1}
+N 0 -890 0 -910 {}
+C {lab_pin.sym} 0 -910 0 1 {name=l19 lab=out}
+N 0 -830 0 -810 {}
+C {lab_pin.sym} 0 -810 0 1 {name=l20 lab=VSS}
+T {20 fF: with the PA's input load it brings the amplifier's own pole to a damping near 0.71} 200 -880 0 0 0.2 0.2 {}
 
 C {capa.sym} 0 360 0 0 {name=cw_in value=3f}
 N 0 330 0 310 {}
