@@ -1,6 +1,6 @@
 # TIA input device, feedback resistor and damping
 
-The main and dummy TIAs are common-source shunt-feedback amplifiers (`spice/tia.spice`). The input
+The main and dummy TIAs are common-source shunt-feedback amplifiers (`xschem/tia.sch`). The input
 device and R_F are sized at the transimpedance-to-noise optimum of "Energy Efficient Integrated
 Circuits and Systems for Communications and Sensing: RF to Optical", section 2.2.3, and the loop is
 held at a damping of 0.71 by the amplifier's own pole. The figure of merit is R_F over the rms
