@@ -132,7 +132,8 @@ against the specification. Each case below was worked through from the design's 
        ``comp_timing``. The crossing that broke a row is kept in a configuration of its own with
        that row alone. The flow runs on two cores and the faults aim at short benches when they
        come.
-     - The clean-clone CI run and its bench times in ``doc/ci_time.md``.
+     - The clean-clone run of ``.ci/run`` on commit 19a8c68: 11 min 18 s on 8 cores, the lane
+       at most 6.3 minutes a corner, bench times in ``doc/ci_time.md``.
    * - DR10
      - Averages that sit on DAC steps make every trial a tie, so the logic bench cannot tell a
        search that never tries the LSB from a correct one.
@@ -154,7 +155,7 @@ against the specification. Each case below was worked through from the design's 
      - The limiter and the PA's replica inverter scaled down together, so that each stage keeps
        its g_m over C.
      - ``current`` rows ``current_tia_main``, ``current_tia_dummy``, ``current_pa`` and
-       ``current_la`` at tt.
+       ``current_la`` at tt: 0.501, 0.501, 0.327 and 0.588 mA in the run on commit 19a8c68.
    * - DR13
      - The TIA sizing took its device figures at 57 % of the built device's current density and
        let the current grow with the width, and the loop was near a damping of 1 rather than
@@ -164,4 +165,15 @@ against the specification. Each case below was worked through from the design's 
        each TIA output and a replica of the PA's input at the dummy's output
        (``doc/tia_sizing.md``).
      - ``make sizing``; ``loop`` rows ``tia_damping`` and ``tia_damping_dummy`` (0.65 to 0.85 at
-       tt) and ``tia_phase_margin`` at every corner.
+       tt, 0.696 and 0.709 in the run on commit 19a8c68) and ``tia_phase_margin`` at every corner
+       (65.5 deg at worst).
+
+The TIA's topology did not change with DR13: it gained a capacitor at its output, and the dummy a
+replica capacitor at its own. No fresh review of the plan was run for it. The limiter's load
+nfets became two devices in series where a single one would fall below the minimum width, which
+keeps each device's ratio and the stage's function.
+
+The crossings of the ranges found two more cases, both mended and covered at every corner: the PA
+common-mode loop at ff, -40 C, 1.98 V with high resistance and capacitance (row ``pm_cm`` in
+``signoff/dhow_lane_crossing.toml``), and the comparator filter settling past the search's wait at
+ss_hot and two crossings (row ``comp_settle``). ``doc/crossings.md`` has the run.

@@ -11,8 +11,9 @@ The lane carries the 4 Gb/s single-ended microLED receiver of "Energy Efficient 
 Circuits and Systems for Communications and Sensing: RF to Optical" (University of Michigan, 2022),
 Chapter II, section 2.2, to SKY130. SKY130's lower f_T cuts the rate to 500 Mb/s. The TIA's input
 device is sized at the transimpedance-to-noise optimum of section 2.2.3, with f_T and the excess
-noise factor taken from nfet_01v8 simulations, and with the Miller share of C_gd counted in the
-input capacitance because in nfet_01v8 it is the largest part of it (`doc/tia_sizing.md`).
+noise factor taken from nfet_01v8 simulations at the TIA's own fixed current, and the loop is held
+near a damping of 0.71 by the amplifier's own pole, because in nfet_01v8 the Miller share of C_gd
+dominates the damping (`doc/tia_sizing.md`).
 
 ```
  iph (1..11 uA) + 100 fF                         ibias 20 uA      clk 20 MHz
@@ -28,10 +29,10 @@ input capacitance because in nfet_01v8 it is the largest part of it (`doc/tia_si
 
 | Cell | File | Contents |
 |---|---|---|
-| `tia` | `xschem/tia.sch` | nfet_01v8 common-source device (28 um), pfet current source from vbp, R_D and R_F of res_high_po |
+| `tia` | `xschem/tia.sch` | nfet_01v8 common-source device (16 um), pfet current source from vbp, R_D and R_F (18.6 kOhm) of res_high_po, 20 fF at the output for the damping |
 | `pa` | `xschem/pa.sch` | nfet_01v8_lvt pair with 6.3 kOhm loads, tail trimmed by a common-mode loop to a replica limiter inverter |
-| `core` | `xschem/core.sch` | main and dummy TIA, the dummy's 100 fF MIM and DAC replica, its RC filter, the PA |
-| `la_stage`, `la` | `xschem/la_stage.sch`, `xschem/la.sch` | three pseudo-differential inverter stages with diode and cross-coupled loads |
+| `core` | `xschem/core.sch` | main and dummy TIA, the dummy's 100 fF MIM and DAC replica, a replica of the PA's input at the dummy's output, its RC filter, the PA |
+| `la_stage`, `la` | `xschem/la_stage.sch`, `xschem/la.sch` | three pseudo-differential inverter stages with diode and cross-coupled loads, 0.2 mA a stage |
 | `dac` | `xschem/dac.sch` | 63 unit sinks of 0.25 uA and a half-LSB cell, each its own instance, with bit switches |
 | `comp` | `xschem/comp.sch` | two RC sections a side, StrongARM deciding on the falling clock edge, SR latch |
 | `bias` | `xschem/bias.sch` | the bench's 20 uA in, filtered vbn, vbp and vbd out |
@@ -65,27 +66,36 @@ symbols' 0.29/W would about double the source and drain resistance and move the 
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, which runs `signoff run
-signoff/dhow_lane.toml`) on a clean clone of commit 9278cf2, at the five sign-off corners: tt (1.8 V,
-27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot
-(1.98 V, 85 C), with passives following the process. Every figure is from the schematic with
-estimated wire loads: no block is drawn yet, so none comes from an extracted layout, and the lane
-model is not built yet, so none comes from the model. The worst corner is given.
+All figures below come from one run of `.ci/run` (`make test`, which runs `signoff run` on
+`signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`) on a clean clone of commit 19a8c68
+with an empty HOME, at the five sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
+(1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with passives following the
+process. The run ended in `SIGNOFF OPEN` with exit 0 after 11 min 18 s on 8 cores
+(`doc/ci_time.md`). Every figure is from the schematic with estimated wire loads: no block is drawn
+yet, so none comes from an extracted layout, and the lane model is not built yet, so none comes from
+the model. The worst corner is given.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Differential transimpedance | at least 70 dBOhm | 101.8 dBOhm | ff_hot | schematic |
-| -3 dB bandwidth | at least 300 MHz | 486 MHz | ss_hot | schematic |
-| Input noise, 1 kHz to 1 GHz | at most 90 nA (stretch 60) | 54.3 nA | ff_hot | schematic |
-| TIA loop phase margin, lesser of main and dummy | at least 60 deg | 72.0 deg | ss_cold | schematic |
+| Differential transimpedance | at least 70 dBOhm | 103.1 dBOhm | ff_hot | schematic |
+| -3 dB bandwidth | at least 300 MHz | 509 MHz | ss_hot | schematic |
+| Input noise, 1 kHz to 1 GHz | at most 90 nA (stretch 60) | 54.5 nA | ff_hot | schematic |
+| TIA loop phase margin, lesser of main and dummy | at least 60 deg | 65.5 deg | ss_cold | schematic |
 | Lane: PRBS-7 bits compared after calibration | at least 254 | 254 | every corner | schematic |
 | Lane: bit errors | 0 | 0 | every corner | schematic |
-| Lane: horizontal eye | at least 0.6 UI | 0.970 UI (0.987 at tt) | ss_cold | schematic |
-| Power while receiving | at most 10 mW at tt | 5.82 mW | tt | schematic |
-| Offset after calibration, 30 samples a corner | at most 0.6 uA | 0.227 uA, first cut (see below) | ff_cold | schematic |
-| Start-up after a supply ramp | at most 5 us | 0.555 us | ss_hot | schematic |
-| PA output common mode against the limiter's switching point | at most 50 mV | 3.7 mV | ss_cold | schematic |
-| PA common-mode loop phase margin | at least 45 deg | 46.8 deg | ff_cold | schematic |
+| Lane: horizontal eye | at least 0.6 UI | 0.936 UI (0.965 at tt) | ss_cold | schematic |
+| Power while receiving | at most 10 mW at tt | 3.67 mW | tt | schematic |
+| Offset after calibration, 30 samples a corner | at most 0.6 uA | 0.233 uA, first cut (see below) | ff_hot | schematic |
+| Start-up after a supply ramp | at most 5 us | 0.568 us | ss_hot | schematic |
+| PA output common mode against the limiter's switching point | at most 50 mV | 3.8 mV | ss_cold | schematic |
+| PA common-mode loop phase margin | at least 45 deg | 60.5 deg | ff_cold | schematic |
+| PA common-mode loop margin at ff, -40 C, 1.98 V, high R and C | at least 45 deg | 61.2 deg | that crossing | schematic |
+| TIA damping at tt, main and dummy | 0.65 to 0.85 | 0.696 and 0.709 | tt | schematic |
+| Comparator filter settled before the search samples | at most 375 ns | 324 ns | ss_hot, ss_cold | schematic |
+| Comparator offset sigma, 30 samples at tt | at most 2 mV | 1.91 mV | tt | schematic |
+| Supply current, main and dummy TIA, at tt | at most 0.7 mA each | 0.501 mA | tt | schematic |
+| Supply current, post amplifier, at tt | at most 0.5 mA | 0.327 mA | tt | schematic |
+| Supply current, limiter, at tt | at most 0.8 mA | 0.588 mA | tt | schematic |
 | done high at the switch to PRBS-7 | 1 | 1 | every corner | schematic |
 | Model bandwidth against the transistors | at most 10 % | not built | | |
 | Logic bench, reset test, flow slack and violations | | not built | | |
@@ -95,25 +105,27 @@ The offset figure is a first cut. The offset bench runs the successive-approxima
 DC on the transistors, on the first limiter stage, and measures the threshold left at dout with
 the half-LSB cell on. It leaves out the comparator's own offset, which the clocked bisection and
 the model will add, so the row is met but listed as open work in `signoff/pending`. Before trim
-the offset reaches 1.11 uA (ff_hot). The final code of the lane bench is 22 to 25 over the
-corners for the 6 uA average, against 24 at nominal.
+the offset reaches 1.19 uA (ff_hot).
 
 Per corner, from the same run:
 
-| Corner | Transimpedance | Bandwidth | Noise | TIA PM | CM PM | Eye | Power | Code |
-|---|---|---|---|---|---|---|---|---|
-| tt | 103.4 dBOhm | 527 MHz | 47.3 nA | 73.8 deg | 59.3 deg | 0.987 UI | 5.82 mW | 23 |
-| ss_hot | 103.3 dBOhm | 486 MHz | 48.0 nA | 72.6 deg | 75.0 deg | 0.972 UI | 3.91 mW | 24 |
-| ss_cold | 104.9 dBOhm | 541 MHz | 42.0 nA | 72.0 deg | 74.2 deg | 0.970 UI | 3.65 mW | 25 |
-| ff_cold | 103.2 dBOhm | 608 MHz | 47.3 nA | 73.5 deg | 46.8 deg | 0.979 UI | 8.53 mW | 23 |
-| ff_hot | 101.8 dBOhm | 560 MHz | 54.3 nA | 74.7 deg | 62.9 deg | 0.985 UI | 8.60 mW | 22 |
+| Corner | Transimpedance | Bandwidth | Noise | TIA PM | Damping, main | CM PM | Eye | Power | Code |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 104.6 dBOhm | 554 MHz | 48.0 nA | 68.6 deg | 0.696 | 71.7 deg | 0.965 UI | 3.67 mW | 23 |
+| ss_hot | 104.5 dBOhm | 509 MHz | 48.5 nA | 66.5 deg | 0.656 | 85.2 deg | 0.944 UI | 2.65 mW | 24 |
+| ss_cold | 106.2 dBOhm | 562 MHz | 42.7 nA | 65.5 deg | 0.648 | 81.2 deg | 0.936 UI | 2.51 mW | 26 |
+| ff_cold | 104.6 dBOhm | 628 MHz | 48.0 nA | 69.6 deg | 0.716 | 60.5 deg | 0.961 UI | 5.12 mW | 23 |
+| ff_hot | 103.1 dBOhm | 582 MHz | 54.5 nA | 70.3 deg | 0.719 | 70.9 deg | 0.947 UI | 5.16 mW | 23 |
 
-The comparator's offset sigma over 30 fixed-seed samples at tt is judged by the project row
-`comp_offset_sigma` (at most 2 mV), added after that run. The next clean-clone run of `.ci/run`, on
-commit fc2e9d3, gave 1.90 mV (schematic) and the same worst-case figure for every other row.
+The damping row holds tt alone; at the other corners the phase-margin row holds the loop. The
+lane's final code for the 6 uA average is 23 to 26 over the corners, against 24 at nominal.
 
-The whole run took about 20 minutes on 8 cores. The lane bench takes about 19 CPU minutes a
-corner, and the offset bench about 10 s a sample.
+The four crossings of the ranges (fast transistors hot at 1.62 V, slow transistors with low
+passives, fast transistors with high passives, slow and cold at 1.98 V) meet every row that their
+short benches feed, in one run of `make crossings` on commit d177d45 (`doc/crossings.md`). The
+worst figures there are 101.7 dBOhm, 499 MHz, 54.8 nA, 65.0 deg of TIA margin, 61.2 deg of
+common-mode margin, 4.6 mV of common-mode error, 0.519 us of start-up and 324 ns of comparator
+settling.
 
 ## Use
 
@@ -131,6 +143,7 @@ means that every failing item is on the pending list, `signoff/pending`, which `
 | `make sizing` | the device bench and the TIA sizing script |
 | `make stimulus` | writes `tests/cases/lane_light.spice`, the generated light of the lane bench |
 | `make netlist` | writes the leaf netlists in `spice/` from the schematics in `xschem/` with xschem |
+| `make crossings` | the short benches at the four crossings of the ranges, outside `make test` (`doc/crossings.md`) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. The Icarus plug-ins of
 ngspice, Verilator, xschem, the kit under `$PDK_ROOT` and `signoff` come with the machine.

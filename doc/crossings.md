@@ -44,12 +44,11 @@ the lowest bandwidth of all runs, still 164 MHz above the limit.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads, from one run of
-`make crossings` on 2026-12-20 on the working tree over commit 5e52112. That tree held the PA
-common-mode capacitor of 0.49 pF, a TIA resized for a damping near 0.71, and a limiter with
-smaller devices and its replica inverter resized to match, none of them committed yet. The
-candidates above come from `signoff sim` runs on the same netlists and day. Intermediate values
-that the benches print on the way (edge times, raw loop phases, the midband impedance) are left
-out here and are in each run's log.
+`make crossings` on commit d177d45 (2026-12-21), with the netlists that `make netlist` writes from
+the schematics. The candidates above come from earlier `signoff sim` runs on the same circuit
+before its comparator filter was made faster, which does not touch those benches. Intermediate
+values that the benches print on the way (edge times, raw loop phases, the midband impedance) are
+left out here and are in each run's log.
 
 Rows, judged by `signoff run` (SIGNOFF PASS):
 
@@ -109,21 +108,23 @@ Comparator (no mismatch at the crossings, so the offset only shows that both ram
 
 | Crossing | Offset (mV) | Trip, up ramp (mV) | Trip, down ramp (mV) | Decision at 2 mV (ns) | Ripple (mV pp) | Settling from the rails (ns) |
 |---|---|---|---|---|---|---|
-| ff_hot_low_vdd | 0 | 0.296 | -0.296 | 0.770 | 4.34 | 274 |
-| ss_cold_low_rc | 0 | 0.096 | -0.096 | 1.135 | 5.17 | 274 |
-| ff_cold_high_rc | 0 | 0.296 | -0.296 | 0.512 | 2.21 | 424 |
-| ss_cold_high_vdd | 0 | 0.296 | -0.296 | 0.667 | 2.33 | 424 |
+| ff_hot_low_vdd | 0 | 0.096 | -0.096 | 0.770 | 6.92 | 224 |
+| ss_cold_low_rc | 0 | 0.096 | -0.096 | 1.134 | 8.22 | 224 |
+| ff_cold_high_rc | 0 | 0.296 | -0.296 | 0.511 | 3.54 | 324 |
+| ss_cold_high_vdd | 0 | 0.296 | -0.296 | 0.667 | 3.75 | 324 |
+
+The settling figure is the time from the step to the deciding edge after which the filter stays
+within 4 mV, so it moves in whole 50 ns clock periods. The row `comp_settle` holds it to the
+375 ns between a code change and the deciding edge, at every sign-off corner and crossing.
 
 ## Misses and open points
 
-No row is missed at any crossing with the PA as it now stands. With the old common-mode
-capacitor, the loop misses `pm_cm` at ff_cold_high_rc (43.5 deg against 45 on the netlists above,
-42.2 deg before the TIA and limiter were resized).
-
-The comparator's filter settles from the rails in 424 ns at both cold crossings with high
-passives, which is above the 375 ns of the project's row `comp_settle`. That row is held at tt
-only, and the sign-off corner ss_hot gives the same 424 ns, so the crossings add no new case. The
-DAC's compliance stays below the 1.20 % that ss_hot gives.
+No row is missed at any crossing. Two were missed before they were mended. With the old
+common-mode capacitor, the loop misses `pm_cm` at ff_cold_high_rc (43.5 deg against 45, 42.2 deg
+before the TIA and limiter were resized). With the first comparator filter (60 and 180 kOhm), the
+filter settles from the rails in 424 ns at both cold crossings with high passives and at the
+sign-off corner ss_hot, past the 375 ns of `comp_settle`; both its resistors are now 20 % lower
+(`doc/failures.md`). The DAC's compliance stays below the 1.20 % that ss_hot gives.
 
 ## PA common-mode loop
 

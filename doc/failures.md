@@ -123,3 +123,14 @@ unity-gain frequency came close to the PA's output pole. Fix: the dominant-pole 
 to 0.49 pF, which halves the unity-gain frequency. The loop now has at least 60 degrees at every
 corner and crossing, and start-up does not move, because the PA outputs follow the TIA and vbd
 there, not this loop (`doc/crossings.md`).
+
+## Limiter above its current budget
+
+The limiter drew 1.69 mA at tt against its budget of 0.8 mA, and no row saw it. Cause: its
+inverters were sized for speed alone, and each pseudo-differential stage conducts at its switching
+point. Fix: every device scaled to 0.35, which keeps each stage's g_m over C, with the PA's replica
+inverter scaled to match. The two load nfets that would fall below the minimum width are each two
+0.15 um devices in series: a single longer device has a lower threshold in this kit than the main
+nfets, and at ss and -40 C the stage then lost half its gain or came close to latching. The
+limiter now draws 0.59 mA at tt (row `current_la`), with a stage gain of 2.9 to 3.5 over the
+corners.

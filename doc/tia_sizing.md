@@ -68,9 +68,16 @@ The `loop` bench prints each loop's damping from its closed-loop transimpedance,
 |H| where the phase has turned by 90 degrees, which is exact for a second-order section. Rows hold
 both between 0.65 and 0.85 at tt, and the phase-margin row holds 60 degrees at every corner.
 
-| Corner | Damping, main | Damping, dummy | Phase margin, lesser loop |
-|---|---|---|---|
-| tt | 0.711 | 0.709 | 68.8 deg |
+| Corner | Damping, main | Damping, dummy | Phase margin, main | Phase margin, dummy |
+|---|---|---|---|---|
+| tt | 0.696 | 0.709 | 68.6 deg | 71.8 deg |
+| ss_hot | 0.656 | 0.674 | 66.5 deg | 69.5 deg |
+| ss_cold | 0.648 | 0.673 | 65.5 deg | 69.1 deg |
+| ff_cold | 0.716 | 0.757 | 69.6 deg | 74.5 deg |
+| ff_hot | 0.719 | 0.745 | 70.3 deg | 74.1 deg |
 
-Scratch runs of `loop` at tt, schematic, while the values were chosen. The figures at every corner
-are in the README's results, from the clean-clone run.
+From the clean-clone run of `.ci/run` on commit 19a8c68 (schematic with estimated wire loads). The
+values were chosen at tt with the first limiter, where the main loop came to 0.711. Runs of `loop`
+before and after the smaller limiter alone moved it to 0.696. The likely path is the PA's input
+capacitance, whose Miller share grows with the PA's gain at high frequency once its load is
+lighter; that was not isolated.
