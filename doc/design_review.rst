@@ -174,6 +174,7 @@ nfets became two devices in series where a single one would fall below the minim
 keeps each device's ratio and the stage's function.
 
 The crossings of the ranges found two more cases, both mended and covered at every corner: the PA
-common-mode loop at ff, -40 C, 1.98 V with high resistance and capacitance (row ``pm_cm`` in
-``signoff/dhow_lane_crossing.toml``), and the comparator filter settling past the search's wait at
-ss_hot and two crossings (row ``comp_settle``). ``doc/crossings.md`` has the run.
+common-mode loop at ff, -40 C, 1.98 V with high resistance and capacitance, and the comparator
+filter settling past the search's wait at ss_hot and two crossings. ``signoff/dhow_lane_crossing.toml``
+keeps both crossings with rows ``pm_cm`` and ``comp_settle`` alone, and ``comp_settle`` holds at
+every sign-off corner. ``doc/crossings.md`` has the run.

@@ -90,6 +90,7 @@ the model. The worst corner is given.
 | PA output common mode against the limiter's switching point | at most 50 mV | 3.8 mV | ss_cold | schematic |
 | PA common-mode loop phase margin | at least 45 deg | 60.5 deg | ff_cold | schematic |
 | PA common-mode loop margin at ff, -40 C, 1.98 V, high R and C | at least 45 deg | 61.2 deg | that crossing | schematic |
+| Comparator settling at that crossing and at ss, -40 C, 1.98 V, high R and C | at most 375 ns | 324 ns | both | schematic, `make crossings` on d177d45 |
 | TIA damping at tt, main and dummy | 0.65 to 0.85 | 0.696 and 0.709 | tt | schematic |
 | Comparator filter settled before the search samples | at most 375 ns | 324 ns | ss_hot, ss_cold | schematic |
 | Comparator offset sigma, 30 samples at tt | at most 2 mV | 1.91 mV | tt | schematic |

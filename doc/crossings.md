@@ -156,5 +156,6 @@ worst 103.1 dBOhm (ff_hot), 509.5 MHz (ss_hot), 54.5 nA rms (ff_hot), 65.5 deg o
 start-up (ss_hot). Note that with the old capacitor the sign-off corner ff_cold misses `pm_cm`
 too, at 43.3 deg, once the TIA and limiter are resized.
 
-The crossing ff_cold_high_rc is kept as a row in `signoff/dhow_lane_crossing.toml`: that one
-corner, the loop bench and `pm_cm` alone, so that CI does not rerun every row there.
+The crossings where a row was once missed are kept in `signoff/dhow_lane_crossing.toml`, with
+those rows alone, so that CI does not rerun every row there: ff_cold_high_rc and ss_cold_high_vdd,
+the loop bench with `pm_cm`, and `comp_timing` with `comp_settle`.

@@ -134,3 +134,12 @@ inverter scaled to match. The two load nfets that would fall below the minimum w
 nfets, and at ss and -40 C the stage then lost half its gain or came close to latching. The
 limiter now draws 0.59 mA at tt (row `current_la`), with a stage gain of 2.9 to 3.5 over the
 corners.
+
+## PA junction perimeters at half
+
+The four multi-finger devices of the PA (the input pair, the tail and the trim device) carried
+drain and source perimeters at half the kit's formula for their finger count, found when the
+schematics replaced the hand-written netlist. Cause: the perimeter of one diffusion strip was
+written where the sum over the strips belonged. Fix: the schematics take the kit symbols' formula
+for every device. On the first netlist this moved the bandwidth from 526.72 to 526.51 MHz, the
+noise from 47.289 to 47.278 nA and the common-mode margin from 59.288 to 59.259 deg at tt.
