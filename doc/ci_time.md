@@ -21,7 +21,9 @@ The time of a run is taken from its run folder, from the deck's writing to the l
 it is wall time. With no more runs than cores, each single-threaded run had a core to itself, so
 this is close to its CPU time. The whole of `.ci/run` took 11 min 18 s of wall time and 86 CPU
 minutes (`time`), of which the benches took 11.2 minutes from the first start to the last end.
-`dac_check`, `cosim_check` and `device` feed no row and are not run by `signoff run`.
+`dac_check`, `cosim_check` and `device` feed no row and are not run by `signoff run`. Since that
+run, `signoff/dhow_lane_crossing.toml` also runs `comp_timing` at two crossings and `loop` at a
+second, about 2 more CPU minutes (84 s of wall time for that configuration on 2 cores).
 
 The lane deck is the longest run. As first committed it took 19 CPU minutes a corner on this
 machine and 32 on a slower machine of the same kind, where it passed signoff's 30-minute run limit.
