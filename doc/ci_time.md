@@ -34,5 +34,13 @@ against about two minutes when each also ran the decision-time, ripple and settl
 which `comp_timing` now runs once a corner). The comparator's offset will move into the offset
 bench's own samples when that bench bisects the comparator itself.
 
-The layout checks, the model benches, the flow and the planted faults come on top of these
-87.5 CPU minutes. On 8 cores the benches above leave about 19 minutes of the 30-minute aim.
+Run times on this machine vary from run to run with nothing else running on it. Two later
+clean-clone runs of `.ci/run`, on commits 2fec395 and edbb3d7, printed the same figures to the last
+digit and took 12 min 45 s and 15 min 52 s. In the slower of them (edbb3d7, which also ran the
+crossing configuration's added runs) the lane took 463 s a run on average and 482 s at most, the
+offset samples 19.9 s, the comparator samples 38.4 s, and all runs 117 CPU minutes. At 1.7 times
+that lane run, the slower machine of the same kind would take about 14 minutes, still within the
+aim of 15.
+
+The layout checks, the model benches, the flow and the planted faults come on top of these 87 to
+117 CPU minutes. On 8 cores the benches above leave about 14 to 19 minutes of the 30-minute aim.
