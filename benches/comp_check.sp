@@ -15,12 +15,7 @@ vramp ramp 0 pwl(0 -10m 150n -10m 5.15u 10m 10.15u -10m)
 bsrc_p src_p 0 v = {vcm} + 0.5*v(ramp)
 bsrc_n src_n 0 v = {vcm} - 0.5*v(ramp)
 
-* output resistance of the first limiting stage
-xrs_p src_p inp VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
-xrs_n src_n inn VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
-
-xdut inp inn clk cmp VDD VSS comp
-xload cmp VSS VSS VDD VDD cmp_load sky130_fd_sc_hd__buf_1
+.include benches/comp_load.spice
 
 .control
 save VDD cmp src_p src_n

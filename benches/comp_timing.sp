@@ -34,12 +34,7 @@ bsrc_p src_p 0 v = v(sel_in) < 1.5 ? {vcm} + 0.5*v(step) :
 bsrc_n src_n 0 v = v(sel_in) < 1.5 ? {vcm} - 0.5*v(step) :
 + (v(sel_in) < 2.5 ? {vdd} - v(square) : v(rail_n))
 
-* output resistance of the first limiting stage
-xrs_p src_p inp VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
-xrs_n src_n inn VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
-
-xdut inp inn clk cmp VDD VSS comp
-xload cmp VSS VSS VDD VDD cmp_load sky130_fd_sc_hd__buf_1
+.include benches/comp_load.spice
 
 .control
 save VDD clk cmp xdut.vfilt2_p xdut.vfilt2_n
