@@ -6,8 +6,7 @@ S {}
 E {}
 T {core, main and dummy TIA, the dummy's reference filter and the PA
 1.62 to 1.98 V, 1.33 mA at tt: 0.50 mA a TIA, 0.33 mA in the PA
-lane at tt: 104.6 dBOhm, -3 dB at 554 MHz, 48.0 nA rms input noise (1 kHz to 1 GHz)
-TIA loop phase margin 68.6 deg, damping 0.70 (main) and 0.71 (dummy), common-mode loop 71.7 deg} -800 -500 0 0 0.3 0.3 {}
+drawn by layout/core.tcl (doc/layout.md); its figures on the extraction are in the README's results} -800 -500 0 0 0.3 0.3 {}
 T {iin is the sensitive node: keep the photodiode, the DAC output and fb short and away from
 the clock and the limiter outputs} -800 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -720 -200 0 0 {name=p1 lab=iin}
@@ -97,19 +96,4 @@ C {lab_pin.sym} 1400 -120 0 1 {name=l29 lab=VDD}
 N 1400 100 1400 120 {}
 C {lab_pin.sym} 1400 120 0 1 {name=l30 lab=VSS}
 
-C {capa.sym} 1300 400 0 0 {name=cw_main value=5f}
-N 1300 370 1300 350 {}
-C {lab_pin.sym} 1300 350 0 1 {name=l31 lab=vtia_main}
-N 1300 430 1300 450 {}
-C {lab_pin.sym} 1300 450 0 1 {name=l32 lab=VSS}
-C {capa.sym} 1550 400 0 0 {name=cw_dummy value=5f}
-N 1550 370 1550 350 {}
-C {lab_pin.sym} 1550 350 0 1 {name=l33 lab=vtia_dummy}
-N 1550 430 1550 450 {}
-C {lab_pin.sym} 1550 450 0 1 {name=l34 lab=VSS}
-C {capa.sym} 1800 400 0 0 {name=cw_ref value=3f}
-N 1800 370 1800 350 {}
-C {lab_pin.sym} 1800 350 0 1 {name=l35 lab=vref}
-N 1800 430 1800 450 {}
-C {lab_pin.sym} 1800 450 0 1 {name=l36 lab=VSS}
-T {wire estimates, removed once the extracted netlist replaces them} 1300 510 0 0 0.2 0.2 {}
+T {no estimated wire loads: the core is drawn (layout/core.tcl), and the benches simulate its extraction} 1300 400 0 0 0.2 0.2 {}

@@ -173,29 +173,4 @@ N 1100 1430 1100 1450 {}
 C {lab_pin.sym} 1100 1450 0 1 {name=l58 lab=VSS}
 T {dominant pole of the common-mode loop, 0.49 pF: 60 deg at ff, -40 C, 1.98 V with high R and C, where 0.25 pF gave 42} 1300 1380 0 0 0.2 0.2 {}
 
-C {capa.sym} 0 1650 0 0 {name=cw_outp value=3f}
-N 0 1620 0 1600 {}
-C {lab_pin.sym} 0 1600 0 1 {name=l59 lab=outp}
-N 0 1680 0 1700 {}
-C {lab_pin.sym} 0 1700 0 1 {name=l60 lab=VSS}
-C {capa.sym} 250 1650 0 0 {name=cw_outn value=3f}
-N 250 1620 250 1600 {}
-C {lab_pin.sym} 250 1600 0 1 {name=l61 lab=outn}
-N 250 1680 250 1700 {}
-C {lab_pin.sym} 250 1700 0 1 {name=l62 lab=VSS}
-C {capa.sym} 500 1650 0 0 {name=cw_tail value=2f}
-N 500 1620 500 1600 {}
-C {lab_pin.sym} 500 1600 0 1 {name=l63 lab=vtail}
-N 500 1680 500 1700 {}
-C {lab_pin.sym} 500 1700 0 1 {name=l64 lab=VSS}
-C {capa.sym} 750 1650 0 0 {name=cw_cm value=2f}
-N 750 1620 750 1600 {}
-C {lab_pin.sym} 750 1600 0 1 {name=l65 lab=cms}
-N 750 1680 750 1700 {}
-C {lab_pin.sym} 750 1700 0 1 {name=l66 lab=VSS}
-C {capa.sym} 1000 1650 0 0 {name=cw_fb value=2f}
-N 1000 1620 1000 1600 {}
-C {lab_pin.sym} 1000 1600 0 1 {name=l67 lab=vcmfb}
-N 1000 1680 1000 1700 {}
-C {lab_pin.sym} 1000 1700 0 1 {name=l68 lab=VSS}
-T {wire estimates, removed once the extracted netlist replaces them} 0 1760 0 0 0.2 0.2 {}
+T {no estimated wire loads: the core is drawn (layout/core.tcl), and the benches simulate its extraction} 0 1650 0 0 0.2 0.2 {}

@@ -62,14 +62,4 @@ N 0 -830 0 -810 {}
 C {lab_pin.sym} 0 -810 0 1 {name=l20 lab=VSS}
 T {20 fF: with the PA's input load it brings the amplifier's own pole to a damping near 0.71} 200 -880 0 0 0.2 0.2 {}
 
-C {capa.sym} 0 360 0 0 {name=cw_in value=3f}
-N 0 330 0 310 {}
-C {lab_pin.sym} 0 310 0 1 {name=l15 lab=in}
-N 0 390 0 410 {}
-C {lab_pin.sym} 0 410 0 1 {name=l16 lab=VSS}
-C {capa.sym} 400 360 0 0 {name=cw_out value=4f}
-N 400 330 400 310 {}
-C {lab_pin.sym} 400 310 0 1 {name=l17 lab=out}
-N 400 390 400 410 {}
-C {lab_pin.sym} 400 410 0 1 {name=l18 lab=VSS}
-T {wire estimates, removed once the extracted netlist replaces them} 200 460 0 0 0.2 0.2 {}
+T {no estimated wire loads: the core is drawn (layout/core.tcl), and the benches simulate its extraction} 0 360 0 0 0.2 0.2 {}

@@ -1,0 +1,430 @@
+# The core (main TIA, dummy TIA, post amplifier) drawn with the kit's own device generators.
+# Run by `make layout`: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
+# Writes build/layout/core.gds. Every device is one of the kit's generated cells; this script
+# places them and draws the wires. Coordinates are in um.
+#
+# Floor plan, west to east: main TIA | r_sp | PA | r_sn | r_ref | dummy TIA (the main's mirror
+# image about the PA's axis, x = 0). VDD rail on top (metal1), VSS rail below the devices
+# (metal1 to metal3), the MIM capacitors in a strip under the VSS rail with their top plates
+# reached on metal4. Ports: iin, fb on the west edge, iref, fbd on the east edge, cms and cmr
+# side by side inside the PA (the lane joins them; keeping that wire short keeps the
+# common-mode loop's margin), the rest on the north edge. Layers: metal1 inside devices and the rails, metal2 straps and short wires,
+# metal3 long verticals, metal4 to the capacitors' top plates.
+
+set out [file normalize build/layout]
+file mkdir $out
+set top 48.0 ;# top of the device area; the VDD rail is 47 to 48
+
+# the kit's generators draw in internal units, so the units switch only around them
+proc mk {type args} {
+    units internal
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
+    units microns
+    return $g
+}
+# the generated cell's fixed box (device and its guard ring), in the units in force (um)
+proc fbox {g} { return [cellname list property $g FIXED_BBOX] }
+proc put {g name x y {orient 0}} {
+    box 0 0 0 0
+    getcell $g $orient child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    paint $layer
+}
+# horizontal and vertical wires of width w centred on y or x
+proc hw {layer x1 x2 y {w 0.3}} { rect $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+proc vw {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
+# one via, its smallest legal square, with metal pads around it that meet the kit's
+# enclosure (the wider side east-west) and minimum-area rules
+array set vhalf {via1 0.13 via2 0.14 via3 0.16}
+array set vpad {via1 {metal1 0.165 0.13 metal2 0.165 0.13} via2 {metal2 0.19 0.15 metal3 0.3 0.3} via3 {metal3 0.3 0.3 metal4 0.3 0.3}}
+proc via {layer x y} {
+    foreach {m hx hy} $::vpad($layer) { rect $m [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}] }
+    set h $::vhalf($layer)
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+# vias from metal `from` up to metal `to` at one point (1 metal1 ... 4 metal4)
+proc stack {x y from to} {
+    for {set m $from} {$m < $to} {incr m} { via via$m $x $y }
+}
+proc label_net {name layer x y} {
+    box [expr {$x-0.15}]um [expr {$y-0.15}]um [expr {$x+0.15}]um [expr {$y+0.15}]um
+    paint $layer
+    label $name FreeSans 0.2um 0 0 0 c $layer
+}
+proc label_port {name layer x y} {
+    box [expr {$x-0.15}]um [expr {$y-0.15}]um [expr {$x+0.15}]um [expr {$y+0.15}]um
+    paint $layer
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+# A transistor from the generator, W the total width over nf fingers. Its guard ring is tied
+# in metal1 on the side `tie` (gt top, gb bottom); two cells that share a ring side tie it
+# once, as the ties' contacts would otherwise come too close at the shared corner. Gate pads sit in a row above (gate row gt)
+# and below (gb) the fingers; the rows named in `rows` are strapped in metal1, and two rows
+# are joined on the west side. D(name) keeps x, y, half sizes, the strips' x and the rows' y.
+# y is the ring's top (at top), bottom (at bot) or the device's centre (at mid).
+proc mos {name type x y W L nf tie {rows gt} {at mid}} {
+    set w [expr {double($W)/$nf}]
+    # pads only on the rows in use (an unused pad is below metal1's minimum area)
+    set tc [expr {"gt" in $rows || $rows eq ""}]
+    set bc [expr {"gb" in $rows || $rows eq ""}]
+    # tie "" leaves the ring untied, where a neighbour sharing it ties it
+    if {$tie eq ""} {
+        set g [mk $type w $w l $L nf $nf topc $tc botc $bc]
+    } else {
+        set g [mk $type w $w l $L nf $nf via$tie 100 topc $tc botc $bc]
+    }
+    lassign [fbox $g] x1 y1 x2 y2
+    set hx $x2
+    set hy $y2
+    if {$at eq "top"} { set y [expr {$y - $hy}] } elseif {$at eq "bot"} { set y [expr {$y + $hy}] }
+    put $g $name $x $y
+    set p [expr {(2*$hx - 1.14)/$nf}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x - $nf*$p/2 + $i*$p}] }
+    set gt [expr {$y + $hy - 0.51}]
+    set gb [expr {$y - $hy + 0.51}]
+    set ::D($name) [dict create x $x y $y hx $hx hy $hy w $w xs $xs gt $gt gb $gb]
+    set xa [lindex $xs 0]
+    set xb [lindex $xs end]
+    foreach r $rows { hw metal1 [expr {$xa+0.1}] [expr {$xb-0.1}] [dict get $::D($name) $r] 0.23 }
+    if {[llength $rows] == 2} {
+        foreach r {gt gb} { hw metal1 [expr {$xa-0.575}] [expr {$xa+0.1}] [dict get $::D($name) $r] 0.23 }
+        vw metal1 [expr {$xa-0.45}] [expr {$gb-0.115}] [expr {$gt+0.115}] 0.25
+    }
+}
+proc dv {name key} { return [dict get $::D($name) $key] }
+# metal2 strap at y over the even (sources) or odd (drains) strips, a via1 on each
+proc strap {name parity y {x1 {}} {x2 {}}} {
+    set xs [dv $name xs]
+    set sel {}
+    for {set i [expr {$parity eq "odd"}]} {$i < [llength $xs]} {incr i 2} { lappend sel [lindex $xs $i] }
+    foreach x $sel { via via1 $x $y }
+    if {$x1 eq ""} { set x1 [lindex $sel 0] }
+    if {$x2 eq ""} { set x2 [lindex $sel end] }
+    hw metal2 [expr {min($x1,[lindex $sel 0])-0.165}] [expr {max($x2,[lindex $sel end])+0.165}] $y 0.26
+    return $sel
+}
+# a resistor from the generator, its body vertical, placed by the bottom of its guard ring;
+# R(name) keeps the centres of its two pads
+proc res {name type x ybot l {tie 0}} {
+    if {$tie} { set g [mk $type l $l viagb 100] } else { set g [mk $type l $l] }
+    lassign [fbox $g] x1 y1 x2 y2
+    set y [expr {$ybot + $y2}]
+    put $g $name $x $y
+    set ::R($name) [dict create x $x top [expr {$y + $y2 - 1.65}] bot [expr {$y - $y2 + 1.65}] hy $y2 hx $x2]
+}
+proc rv {name key} { return [dict get $::R($name) $key] }
+# a MiM capacitor from the generator, placed by the centre of its plate; C(name) keeps the
+# plate's half size
+proc cap {name x y w l} {
+    set g [mk cap_mim_m3_1 w $w l $l]
+    lassign [fbox $g] x1 y1 x2 y2
+    put $g $name [expr {$x - ($x1+$x2)/2}] $y
+    set ::C($name) [dict create x $x y $y hw [expr {$w/2}] hl [expr {$l/2}] mx [expr {$x - ($x1+$x2)/2 + $x2 + 1.0}]]
+}
+proc cv {name key} { return [dict get $::C($name) $key] }
+
+# ---------------------------------------------------------------------------------------------
+# TIA, drawn once with its outer (input) edge at x = 0 and its inner edge at x = 17; the main
+# TIA is placed as drawn, the dummy as its mirror image.
+load tia -silent
+units microns
+snap internal
+
+# R_F 0.69 x 38.2 um and R_D 0.69 x 20 um (tia schematic), bodies vertical beside the devices
+res r_f res_high_po_0p69 1.2 1.4 38.2 1
+res r_d res_high_po_0p69 3.6 [expr {47.95 - 2*(19.84/2 + 2.725)}] 20
+# source 45/0.3 in 15 fingers, its ring tied into the VDD rail at y = 47.1
+mos m_src pfet_01v8 10.6 47.1 45 0.3 15 gt gt top
+# input 16/0.15 in 8 fingers, both gate rows strapped and joined on the west
+mos m_in nfet_01v8 10.6 41.55 16 0.15 8 gb {gt gb} top
+# c_comp 3.1 x 3.1 um below the input device
+cap c_comp 11.0 34.8 3.1 3.1
+
+# out: drains of both devices, R_F's top, R_D's bottom, c_comp's top plate; to the cell edge
+set yd 43.75
+strap m_src odd $yd 1.2 17.0
+strap m_in odd 40.3
+vw metal2 10.6 40.3 $yd 0.4
+via via1 [rv r_f x] $yd
+vw metal2 [rv r_d x] [rv r_d bot] $yd
+via via1 [rv r_d x] [rv r_d bot]
+stack 10.6 42.0 2 4
+vw metal4 10.6 [cv c_comp y] 42.0 0.4
+# VDD: sources up to the rail
+foreach x [strap m_src even 45.75] { vw metal2 $x 45.75 47.1 0.26 ; via via1 $x 47.1 }
+# VSS: sources and the input device's ring down the vertical at x = 13, which also takes
+# c_comp's bottom plate; R_F's ring into the rail
+strap m_in even 39.2 {} 13.0
+vw metal2 13.0 0.4 39.33 0.3
+via via1 13.0 0.5
+via via1 13.0 [expr {[dv m_in y] - [dv m_in hy]}]
+via via2 13.0 [cv c_comp y]
+rect metal1 0.6 0.9 1.8 1.45
+# in: gate rows out to the west edge on metal3
+set xj [expr {[lindex [dv m_in xs] 0] - 0.45}]
+hw metal1 6.0 $xj [dv m_in y] 0.23
+stack 6.1 [dv m_in y] 1 3
+hw metal3 0 6.1 [dv m_in y] 0.3
+# vbp: gate row out to the east, up to the vbp line at y = 48.6
+hw metal1 [expr {[lindex [dv m_src xs] end] - 0.1}] 16.35 [dv m_src gt] 0.23
+via via1 16.2 [dv m_src gt]
+vw metal2 16.2 [dv m_src gt] 48.75 0.26
+# end of tia
+
+# ---------------------------------------------------------------------------------------------
+# Post amplifier, centred on x = 0
+load pa -silent
+units microns
+snap internal
+
+# Input pair: 12 units of 5/0.35 um, one finger each, in the order A B B A A B B A A B B A
+# (A = m_inp: gate vref, drain outn; B = m_inn: gate vtia_main, drain outp), a shorted dummy
+# unit at each end. Neighbouring units share their guard ring. Tracks in metal2: inp on the
+# top gate pads, inn on the bottom ones, outn, outp and vtail over the fingers.
+set pat {D A B B A A B B A A B B A D}
+set yp 24.0
+set yinp 0 ; set yinn 0
+for {set k 0} {$k < 14} {incr k} {
+    set x [expr {($k - 6.5) * 1.78}]
+    set t [lindex $pat $k]
+    set rows [expr {$t eq "A" ? "gt" : "gb"}]
+    mos u$k nfet_01v8_lvt $x $yp 5 0.35 1 [expr {$k % 2 ? "" : "gb"}] $rows
+    lassign [dv u$k xs] xsrc xdrn
+    if {$t eq "D"} {
+        rect metal1 [expr {$x-0.435}] [expr {[dv u$k gb]-0.9}] [expr {$x+0.435}] [expr {[dv u$k gb]+0.7}]
+        continue
+    }
+    via via1 $xsrc 22.5
+    if {$t eq "A"} {
+        via via1 $x [dv u$k gt] ; set yinp [dv u$k gt]
+        via via1 $xdrn 25.7
+    } else {
+        via via1 $x [dv u$k gb] ; set yinn [dv u$k gb]
+        via via1 $xdrn 24.1
+    }
+}
+hw metal2 -10.1 12.5 $yinp 0.26 ;# inp, on to vref east of the cell
+hw metal2 -16.65 10.1 $yinn 0.26 ;# inn, from vtia_main west of the cell
+hw metal2 -14.15 10.4 24.1 0.26 ;# outp, to r_sp
+hw metal2 -10.4 14.15 25.7 0.26 ;# outn, to r_sn
+hw metal2 -10.4 10.4 22.5 0.26 ;# vtail
+# the ring under the pair into the VSS rail at both ends
+foreach x {-11.57 11.57} { vw metal1 $x 0.9 20.7 0.4 }
+
+# Tail 20/0.5 and trim 20/0.5 in four fingers each, under the pair
+mos m_tail nfet_01v8 -2.4 20.2 20 0.5 4 gb gt top
+mos m_trim nfet_01v8 2.4 20.2 20 0.5 4 gb gt top
+strap m_tail odd 18.6 {} 0
+strap m_trim odd 18.6 0 {}
+strap m_tail even 15.3 {} 0
+strap m_trim even 15.3 0 {}
+set yt [expr {[dv m_tail y] - [dv m_tail hy]}]
+foreach x [list [lindex [dv m_tail xs] 0] [lindex [dv m_trim xs] end]] { vw metal2 $x $yt 15.3 0.26 ; via via1 $x $yt }
+foreach x {-3.0 3.0} { vw metal1 $x 0.9 $yt 0.6 }
+# vtail up to the pair's track
+via via2 0 18.6
+vw metal3 0 18.6 22.5 0.3
+via via2 0 22.5
+# gates: tail to vbn on the west, trim to vcmfb on the east
+set yg [dv m_tail gt]
+set xvbn -5.15
+hw metal1 [expr {$xvbn-0.15}] [expr {[lindex [dv m_tail xs] 0] + 0.1}] $yg 0.23
+hw metal1 [expr {[lindex [dv m_trim xs] end] - 0.1}] [expr {-$xvbn+0.15}] $yg 0.23
+via via1 $xvbn $yg
+stack [expr {-$xvbn}] $yg 1 4
+
+# Common-mode amplifier, 2/0.5 um devices beside the tail: m_cmp (cmr) and m_cmtail on the
+# west, m_cmn (vsw) and the replica inverter's nfet on the east
+mos m_cmp nfet_01v8 -8.85 19.9 2 0.5 1 gb gt top
+mos m_cmtail nfet_01v8 -6.25 19.9 2 0.5 1 gb gt top
+mos m_cmn nfet_01v8 6.25 19.9 2 0.5 1 gb gt top
+mos m_repn nfet_01v8 8.85 19.9 0.7 0.15 1 gb gt top
+proc src {n} { return [lindex [dv $n xs] 0] }
+proc drn {n} { return [lindex [dv $n xs] 1] }
+# vcmtail: cmp and cmn sources, cmtail drain
+foreach x [list [src m_cmp] [drn m_cmtail] [src m_cmn]] { via via1 $x 17.45 }
+hw metal2 [expr {[src m_cmp]-0.165}] [expr {[src m_cmn]+0.165}] 17.45 0.26
+# sources of cmtail and of the replica nfet straight down to their rings; rings to the rail
+foreach {n ytop} {m_cmtail 17.2 m_repn 18.5} {
+    rect metal1 [expr {[src $n]-0.115}] [expr {[dv $n y]-[dv $n hy]}] [expr {[src $n]+0.115}] $ytop
+}
+foreach n {m_cmp m_cmtail m_cmn m_repn} { vw metal1 [dv $n x] 0.9 [expr {[dv $n y]-[dv $n hy]}] 0.4 }
+# vbn: the tail gate to the cmtail gate, and up to the north edge
+via via1 [dv m_cmtail x] [dv m_cmtail gt]
+rect metal2 [expr {[dv m_cmtail x]-0.165}] [expr {[dv m_cmtail gt]-0.13}] [expr {$xvbn+0.165}] [expr {$yg+0.13}]
+via via2 $xvbn $yg
+vw metal3 $xvbn $yg 49.5
+# cmr: the cmp gate west, then down beside cms, so that the common-mode sense wire, which
+# the lane closes from cms to cmr, stays short on this high-impedance node
+set xcmr -10.2
+via via1 [dv m_cmp x] [dv m_cmp gt]
+hw metal2 [expr {$xcmr-0.15}] [dv m_cmp x] [dv m_cmp gt] 0.26
+via via2 $xcmr [dv m_cmp gt]
+vw metal3 $xcmr 4.0 [dv m_cmp gt]
+# vmir from the cmp drain, vcmfb from the cmn drain, both up on metal4
+stack [drn m_cmp] 18.55 1 4
+stack [drn m_cmn] 18.55 1 4
+rect metal4 [expr {-$xvbn-0.15}] 18.4 [expr {[drn m_cmn]+0.15}] [expr {$yg+0.15}]
+# vsw: cmn gate and the replica nfet's gate and drain in metal1, up on metal3
+set xvsw 7.55
+hw metal1 [dv m_cmn x] [dv m_repn x] [dv m_cmn gt] 0.23
+rect metal1 [expr {[drn m_repn]-0.115}] 18.9 [expr {[drn m_repn]+0.115}] [expr {[dv m_repn gt]+0.115}]
+stack $xvsw [dv m_cmn gt] 1 3
+vw metal3 $xvsw [dv m_cmn gt] 44.95 0.3
+
+# Loads 0.69 x 12.2 um from the VDD rail
+res r_lp res_high_po_0p69 -1.5 [expr {47.95 - 2*(12.04/2 + 2.725)}] 12.2
+res r_ln res_high_po_0p69 1.5 [expr {47.95 - 2*(12.04/2 + 2.725)}] 12.2
+# Common-mode sense 0.35 x 40 um, outp and outn to cms
+res r_sp res_high_po_0p35 -14.0 1.4 40 1
+res r_sn res_high_po_0p35 14.0 1.4 40 1
+foreach x {-14.0 14.0} { rect metal1 [expr {$x-0.6}] 0.9 [expr {$x+0.6}] 1.45 }
+# outp: track, r_lp, r_sp and the north edge on the metal3 vertical at x = -14
+set yl [rv r_lp bot]
+via via1 -1.5 $yl
+hw metal2 -14.15 -1.5 $yl 0.26
+vw metal3 -14.0 24.1 49.5
+foreach y [list 24.1 $yl] { via via2 -14.0 $y }
+stack -14.0 [rv r_sp top] 1 3
+# outn: the same on the east
+via via1 1.5 $yl
+hw metal2 1.5 14.15 $yl 0.26
+vw metal3 14.0 25.7 49.5
+foreach y [list 25.7 $yl] { via via2 14.0 $y }
+stack 14.0 [rv r_sn top] 1 3
+# cms: bottom pads joined, a short stub up beside cmr
+foreach x {-14.0 14.0} { via via1 $x [rv r_sp bot] }
+hw metal2 -14.15 14.15 [rv r_sp bot] 0.26
+via via2 -11.0 [rv r_sp bot]
+vw metal3 -11.0 [rv r_sp bot] 4.5
+
+# Common-mode loads 2/0.5 um and the replica inverter's pfet, rings tied into the VDD rail
+mos m_cmld pfet_01v8 -8.6 47.1 2 0.5 1 gt gt top
+mos m_cmlo pfet_01v8 -6.67 47.1 2 0.5 1 "" gt top
+mos m_repp pfet_01v8 8.6 47.1 1.4 0.15 1 gt gt top
+foreach n {m_cmld m_cmlo m_repp} {
+    set xs0 [lindex [dv $n xs] 0]
+    via via1 $xs0 45.9
+    vw metal2 $xs0 45.9 47.1 0.26
+    via via1 $xs0 47.1
+}
+# vmir: cmld gate and drain, cmlo gate
+hw metal1 -8.895 -6.375 [dv m_cmld gt] 0.23
+rect metal1 -8.46 46.2 -8.09 [expr {[dv m_cmld gt]+0.115}]
+stack -8.205 44.6 1 4
+vw metal4 -8.205 18.55 44.6
+# vcmfb: cmlo drain, across on metal4 to the vertical at x = 6.395
+stack -6.275 44.6 1 4
+vw metal4 -6.275 43.0 44.6
+hw metal4 -6.425 [expr {[drn m_cmn]+0.15}] 43.0
+vw metal4 [drn m_cmn] -1.65 43.15
+# vsw: the replica pfet's gate and drain, from the metal3 vertical
+rect metal1 8.705 46.2 8.935 [expr {[dv m_repp gt]+0.115}]
+stack 8.82 44.95 1 3
+hw metal3 [expr {$xvsw-0.15}] 8.97 44.95
+# inner nets, labelled for the extraction's net names
+label_net vcmfb metal4 [drn m_cmn] 30.0
+label_net vmir metal4 -8.205 30.0
+
+# ---------------------------------------------------------------------------------------------
+# The core: both TIAs about the PA's axis, rails, the capacitor strip, the wires between the
+# cells, and the ports
+load core -silent
+units microns
+snap internal
+set xe 43.0 ;# east edge (the capacitor strip is wider than the rows above it)
+box 0 0 0 0
+getcell tia child 0 0 parent -34.5um 0um
+identify xtia_main
+box 0 0 0 0
+getcell tia h child 0 0 parent 34.5um 0um
+identify xtia_dummy
+box 0 0 0 0
+getcell pa child 0 0 parent 0um 0um
+identify xpa
+
+# rails: VDD in metal1 on top; VSS in metal1 to metal3 with vias along it
+rect metal1 -34.5 47.0 34.5 48.0
+foreach m {metal1 metal2 metal3} { rect $m -34.5 0 $xe 1.0 }
+for {set x -33.0} {$x < $xe - 1.5} {set x [expr {$x + 3.0}]} {
+    rect via1 [expr {$x-0.13}] 0.37 [expr {$x+0.13}] 0.63
+    rect via2 [expr {$x+1.0-0.14}] 0.36 [expr {$x+1.0+0.14}] 0.64
+}
+# vbp across the top, joining both TIAs' gate stubs
+hw metal2 -18.5 18.5 48.6 0.3
+
+# vtia_main: the main TIA's out, down to the PA's inn track
+hw metal2 -17.5 -16.35 43.75 0.26
+via via2 -16.5 43.75
+vw metal3 -16.5 21.225 43.75
+via via2 -16.5 21.225
+# vtia_dummy: the same wire on the mirror side, then on metal4 to r_ref and c_pa_replica
+hw metal2 16.35 17.5 43.75 0.26
+via via2 16.5 43.75
+vw metal3 16.5 21.225 43.75
+via via3 16.5 21.225
+vw metal4 16.5 -2.25 21.225
+hw metal4 16.35 17.25 -2.25
+hw metal4 10.85 16.65 -1.3
+vw metal4 11.0 -3.5 -1.15
+# vref: the PA's inp track east to x = 18, down on metal4 to r_ref and c_ref
+hw metal2 12.4 18.15 26.775 0.26
+stack 18.0 26.775 2 4
+vw metal4 18.0 -30.24 26.775
+hw metal4 17.25 18.15 -30.24
+hw metal4 18.0 20.5 -20.0
+# iref: from the dummy TIA's input exit down on metal4 to c_pd_dummy and c_dac_replica
+via via3 28.4 39.765
+vw metal4 28.4 -3.5 39.765
+hw metal4 28.25 38.65 -1.3
+vw metal4 38.5 -3.0 -1.3
+# vcmfb to c_cm
+hw metal4 3.85 [expr {6.645+0.15}] -1.5
+vw metal4 4.0 -3.5 -1.35
+
+# capacitor strip under the VSS rail; bottom plates joined to the rail in metal3
+cap c_cm -3.0 -10.75 15.5 15.5
+cap c_pa_replica 10.8 -5.0 5.66 5.66
+cap c_pd_dummy 28.4 -6.0 6.92 6.92
+cap c_dac_replica 38.5 -4.0 3.1 3.1
+cap c_ref 30.0 -24.5 22.2 22.2
+# each bottom plate joins the rail through its own metal3 on the east, beyond the contact
+# tab, where it is far enough from the plate's edge
+foreach c {c_cm c_pa_replica c_pd_dummy c_dac_replica c_ref} {
+    set x [expr {[cv $c x] + [cv $c hw] + 1.36}]
+    rect metal3 $x [expr {[cv $c y] + [cv $c hl]}] [expr {$x + 0.3}] 0.05
+}
+# r_ref 0.35 x 26 um between vtia_dummy (top) and vref (bottom)
+res r_ref res_high_po_0p35 17.25 [expr {-0.6 - 2*(25.84/2 + 2.725)}] 26
+stack 17.25 [rv r_ref top] 1 4
+stack 17.25 [rv r_ref bot] 1 4
+
+# inner nets that the benches probe, and the ports, each labelled on metal in this cell
+label_net vtia_main metal3 -16.5 30.0
+label_net vtia_dummy metal3 16.5 30.0
+label_net vref metal4 18.0 10.0
+# two nets inside the PA that the dc bench probes, under the names that the flat extraction
+# gives them (xpa/vsw becomes xpa_vsw), so that they keep them under a layout fault too
+label_net xpa_vsw metal3 7.55 30.0
+label_net xpa_vtail metal3 0 20.5
+label_port iin metal3 -34.4 39.765
+label_port fb metal1 -33.3 3.05
+label_port iref metal3 34.4 39.765
+label_port fbd metal1 33.3 3.05
+label_port outp metal3 -14.0 49.35
+label_port outn metal3 14.0 49.35
+label_port cms metal3 -11.0 4.3
+label_port cmr metal3 -10.2 4.3
+label_port vbn metal3 -5.15 49.35
+label_port vbp metal2 0 48.6
+label_port VDD metal1 0 47.5
+label_port VSS metal1 0 0.5
+
+gds write $out/core.gds
+if {![info exists keep_open]} { quit -noprompt }

@@ -41,8 +41,10 @@ dominates the damping (`doc/tia_sizing.md`).
 | `dhow_lane_top` | `spice/dhow_lane_top.spice` | the lane with its logic |
 
 Every crossing between the logic and an analog block passes through a sky130_fd_sc_hd cell. The
-leaf cells are xschem schematics on the kit's device symbols, each with a symbol of its own. They
-carry estimated wire loads on their nodes until they are drawn. `make netlist` writes the netlists
+leaf cells are xschem schematics on the kit's device symbols, each with a symbol of its own. The
+core (tia, pa and core) is drawn by `layout/core.tcl` (`doc/layout.md`), and every bench that
+includes it simulates its extraction; la, la_stage, dac, comp and bias are not drawn and carry
+estimated wire loads on their nodes. `make netlist` writes the netlists
 of core, la, dac, comp and bias into `spice/`, with tia, pa and la_stage inside the cells that use
 them. The benches include these files and signoff reads them, so they are committed, and they are
 never edited by hand: `tests/test_netlist.py` fails when they differ from the schematics. The lane
@@ -132,7 +134,8 @@ settling.
 
 `signoff` is a tool that the project needs: it is installed on the project's machines and is not
 part of this repository. It judges every row of `signoff/dhow_lane.toml` and the locked limits it
-includes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
+includes, the drawn core in `signoff/core.toml`, and two crossings in
+`signoff/dhow_lane_crossing.toml`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the pending list, `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
@@ -145,6 +148,9 @@ means that every failing item is on the pending list, `signoff/pending`, which `
 | `make stimulus` | writes `tests/cases/lane_light.spice`, the generated light of the lane bench |
 | `make netlist` | writes the leaf netlists in `spice/` from the schematics in `xschem/` with xschem |
 | `make crossings` | the short benches at the four crossings of the ranges, outside `make test` (`doc/crossings.md`) |
+| `make gds` | draws the core with `layout/core.tcl` in Magic into `build/layout/core.gds`; `make test` and `make signoff` run it first |
+| `make layout` | `make gds`, then `signoff run signoff/core.toml`: Magic's and KLayout's DRC, LVS by netgen, the extraction and the core's own row (`doc/layout.md`) |
+| `make layout-plot` | redraws `doc/core_layout.png` from the GDS |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. The Icarus plug-ins of
 ngspice, Verilator, xschem, the kit under `$PDK_ROOT` and `signoff` come with the machine.

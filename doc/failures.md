@@ -143,3 +143,38 @@ schematics replaced the hand-written netlist. Cause: the perimeter of one diffus
 written where the sum over the strips belonged. Fix: the schematics take the kit symbols' formula
 for every device. On the first netlist this moved the bandwidth from 526.72 to 526.51 MHz, the
 noise from 47.289 to 47.278 nA and the common-mode margin from 59.288 to 59.259 deg at tt.
+
+## Common-mode loop margin lost to the sense wires once drawn
+
+On the first extraction of the drawn core the PA's common-mode loop had 48.3 deg at ff_cold and
+48.8 deg at the crossing ff, -40 C, 1.98 V with high R and C, against 60.5 and 61.2 on the
+schematic, still above the 45 of the row. Cause: cms and cmr were both taken to the north edge,
+about 75 um of metal2 and metal3 on the node that r_sp and r_sn (40 um of 0.35 um poly each)
+hold at high impedance, which the lane closes from cms to cmr. That added a pole near the loop's
+crossover. Fix: cmr runs down from the common-mode amplifier's gate and cms up from the sense
+resistors' joint to two port pads side by side inside the PA, so the lane joins them over a
+short wire. The margin came back to 52.0 deg at ff_cold and 52.5 at that crossing (`loop` on the
+extraction, tt and ff_cold, signoff sim in build/me/loop2 and build/me/cross_loop).
+
+## Two-level probes into the drawn core
+
+With the core drawn, the dc bench stopped with "RHS invalid" at every corner. Cause: it probed
+v(xlane.xcore.xpa.vsw) and xpa.vtail, nets inside the PA inside the core inside the lane. The
+extraction is flat, with inner nets named xpa_vsw and xpa_vtail, and signoff renames a probe's
+path only for a core instance at the deck's top level (loop and ac probe xcore.vtia_main and
+work). Fix: the dc bench probes xlane.xcore.xpa_vsw and xpa_vtail, and the layout labels those
+two nets in the top cell under those names, so that they keep them when LVS does not match (a
+layout fault). The schematic alone (`signoff sim --schematic`) no longer runs that bench.
+
+## A layout fault that LVS would pass
+
+The issue's example of a layout fault, R_F drawn at twice its length, is caught by LVS here:
+netgen compares a resistor's length and width (38.2 against 39.6 um was reported as a mismatch,
+and 0.69 against 0.35 um in width). The planted layout fault is therefore a wire, which LVS does
+not see: outp also taken out on the west edge beside the main TIA's input exit, 0.57 fF from
+outp to iin in the extraction. From iin to outp the gain is about 55 (half of the 170 kOhm
+transimpedance over the TIA's input resistance R_F/(1 + A0), an estimate from the ac figures),
+so this is positive feedback worth roughly a negative 30 fF at the input: the main loop's damping at tt fell from
+0.717 to 0.632 and its phase margin at ss_cold from 66.2 to 59.1 deg (signoff sim of loop in a
+patched copy). In a scratch run of the loop deck, 1 fF between outp and iin gave 57.6 deg at tt
+and 4 fF gave 21.7 deg: the PA's outputs must be kept away from the TIA's input.
