@@ -23,9 +23,10 @@ vclock clock_source 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 xclock_source clock_source 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2
 
 * core opened up
-* core feeds both tias and the pa from one supply pin, so they are placed apart here, with
-* the core's own dummy input, reference filter and wire loads. these copies must follow
-* spice/core.spice.
+* core feeds both tias and the pa from one supply pin, so they are placed apart here from their
+* schematic cells, with the core's own dummy input and reference filter; these copies must follow
+* spice/core.spice. The core is drawn, but its extraction has that one supply pin, so this bench
+* stays on the schematic, with the wire loads below estimated here.
 xtia_main iph iph vtia_main vbp vdd_tia_main 0 tia
 xtia_dummy iref iref vtia_dummy vbp vdd_tia_dummy 0 tia
 xc_pd_dummy iref 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

@@ -50,13 +50,18 @@ First review
      - Blocks the bandwidth row at ss_hot
      - R_F at most 16 kOhm, the input device resized with the Miller share counted, and a pfet
        source from the bench reference carrying most of the TIA current.
-     - ``ac`` rows at every corner (schematic now, the extracted core once drawn).
+     - ``ac`` rows at every corner, on the extracted core since it was drawn: 419 MHz at ss_hot
+       in the clean-clone run of ``.ci/run`` on commit 2e2dc77 (509 MHz on the schematic with
+       estimated wire loads in the run on 19a8c68).
    * - DR5
      - The dummy TIA lacks the DAC's capacitance, so its damping and zero level differ from the
        main loop's.
      - Phase margin of the dummy loop
      - A replica of the DAC's output capacitance at the dummy input, and margin at ff_cold.
-     - ``loop`` prints the lesser margin of the two TIA loops, at every corner.
+     - ``loop`` prints the lesser margin of the two TIA loops, at every corner, on the extracted
+       core since it was drawn: at least 66.2 deg (main, ss_cold) and 69.4 deg (dummy) in the
+       clean-clone run of ``.ci/run`` on commit 2e2dc77, with dampings at tt of 0.717 (main) and
+       0.712 (dummy).
    * - DR6
      - With the light switched at a fixed 3.0 us, the last decisions see PRBS-7 unless rst_n rises
        before the bias and filters settle.
@@ -147,7 +152,14 @@ against the specification. Each case below was worked through from the design's 
      - Faults that prove nothing
      - Faults aimed at rows that see them, each confirmed with ``signoff sim``; a row on the DAC's
        bit currents against their binary weights.
-     - The faults check of ``signoff run``, with the drawn core, the model and the logic bench.
+     - The faults check of ``signoff run``. Two of four are in: a circuit fault (the PA's
+       common-mode mirror diode-connected on the output side, in the schematic and the drawing
+       alike), caught by ``la_cm`` at every corner (58.7 to 384 mV against 50), and a layout
+       fault that LVS passes (outp taken out beside the main TIA's input, 0.57 fF to iin),
+       caught by ``tia_damping`` (0.632 against 0.65), both in the clean-clone run of
+       ``.ci/run`` on commit 2e2dc77. The DAC fault comes with the model and the logic fault with
+       the logic bench. The issue's own example of a layout fault, R_F at twice its length, is
+       caught by LVS here, which compares resistor lengths (``doc/failures.md``).
    * - DR12
      - Each block's current was unseen by any row. A review run at tt gave 0.51 mA for each TIA,
        0.37 mA for the PA and 1.69 mA for the limiter, against budgets of 0.7, 0.5 and 0.8 mA.

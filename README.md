@@ -68,38 +68,46 @@ symbols' 0.29/W would about double the source and drain resistance and move the 
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, which runs `signoff run` on
-`signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`) on a clean clone of commit 19a8c68
-with an empty HOME, at the five sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
-(1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with passives following the
-process. The run ended in `SIGNOFF OPEN` with exit 0 after 11 min 18 s on 8 cores
-(`doc/ci_time.md`). Every figure is from the schematic with estimated wire loads: no block is drawn
-yet, so none comes from an extracted layout, and the lane model is not built yet, so none comes from
-the model. The worst corner is given.
+All figures below come from one run of `.ci/run` (`make test`: `make gds`, then `signoff run` on
+`signoff/core.toml`, `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`) on a clean
+clone of commit 2e2dc77 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
+corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
+-40 C) and ff_hot (1.98 V, 85 C), with passives following the process. The run ended in
+`SIGNOFF PASS` for the core and the crossings and `SIGNOFF OPEN` for the lane, with exit 0, after
+16 min 14 s on 8 cores (`doc/ci_time.md`). The worst corner is given.
+
+Source: **extracted** means that the bench simulates the extraction of the drawn core
+(`doc/layout.md`: capacitance only), with the limiter, DAC, comparator and bias still schematics
+with estimated wire loads; **schematic** means a bench without the core, or, for the block
+currents, one that opens the core up into its schematic cells (`benches/current.sp`). No figure
+comes from the model, which is not built yet.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Differential transimpedance | at least 70 dBOhm | 103.1 dBOhm | ff_hot | schematic |
-| -3 dB bandwidth | at least 300 MHz | 509 MHz | ss_hot | schematic |
-| Input noise, 1 kHz to 1 GHz | at most 90 nA (stretch 60) | 54.5 nA | ff_hot | schematic |
-| TIA loop phase margin, lesser of main and dummy | at least 60 deg | 65.5 deg | ss_cold | schematic |
-| Lane: PRBS-7 bits compared after calibration | at least 254 | 254 | every corner | schematic |
-| Lane: bit errors | 0 | 0 | every corner | schematic |
-| Lane: horizontal eye | at least 0.6 UI | 0.936 UI (0.965 at tt) | ss_cold | schematic |
-| Power while receiving | at most 10 mW at tt | 3.67 mW | tt | schematic |
-| Offset after calibration, 30 samples a corner | at most 0.6 uA | 0.233 uA, first cut (see below) | ff_hot | schematic |
-| Start-up after a supply ramp | at most 5 us | 0.568 us | ss_hot | schematic |
-| PA output common mode against the limiter's switching point | at most 50 mV | 3.8 mV | ss_cold | schematic |
-| PA common-mode loop phase margin | at least 45 deg | 60.5 deg | ff_cold | schematic |
-| PA common-mode loop margin at ff, -40 C, 1.98 V, high R and C | at least 45 deg | 61.2 deg | that crossing | schematic |
-| Comparator settling at that crossing and at ss, -40 C, 1.98 V, high R and C | at most 375 ns | 324 ns | both | schematic, `make crossings` on d177d45 |
-| TIA damping at tt, main and dummy | 0.65 to 0.85 | 0.696 and 0.709 | tt | schematic |
+| Differential transimpedance | at least 70 dBOhm | 103.1 dBOhm | ff_hot | extracted |
+| -3 dB bandwidth | at least 300 MHz | 419 MHz | ss_hot | extracted |
+| Input noise, 1 kHz to 1 GHz | at most 90 nA (stretch 60) | 49.1 nA | ff_hot | extracted |
+| TIA loop phase margin, lesser of main and dummy | at least 60 deg | 66.2 deg | ss_cold | extracted |
+| Main TIA loop margin on the core alone (`signoff/core.toml`) | at least 60 deg | 68.7 deg | ss_cold | extracted |
+| Core DRC (Magic and KLayout), LVS | zero errors, match | zero errors, match | | drawn core |
+| Lane: PRBS-7 bits compared after calibration | at least 254 | 254 | every corner | extracted |
+| Lane: bit errors | 0 | 0 | every corner | extracted |
+| Lane: horizontal eye | at least 0.6 UI | 0.933 UI (0.961 at tt) | ss_hot | extracted |
+| Power while receiving | at most 10 mW at tt | 3.66 mW | tt | extracted |
+| Offset after calibration, 30 samples a corner | at most 0.6 uA | 0.219 uA, first cut (see below) | ss_cold | extracted |
+| Start-up after a supply ramp | at most 5 us | 0.568 us | ss_hot | extracted |
+| PA output common mode against the limiter's switching point | at most 50 mV | 3.8 mV | ss_cold | extracted |
+| PA common-mode loop phase margin | at least 45 deg | 52.0 deg | ff_cold | extracted |
+| PA common-mode loop margin at ff, -40 C, 1.98 V, high R and C | at least 45 deg | 52.5 deg | that crossing | extracted |
+| Comparator settling at that crossing and at ss, -40 C, 1.98 V, high R and C | at most 375 ns | 324 ns | both | schematic |
+| TIA damping at tt, main and dummy | 0.65 to 0.85 | 0.717 and 0.712 | tt | extracted |
 | Comparator filter settled before the search samples | at most 375 ns | 324 ns | ss_hot, ss_cold | schematic |
 | Comparator offset sigma, 30 samples at tt | at most 2 mV | 1.91 mV | tt | schematic |
 | Supply current, main and dummy TIA, at tt | at most 0.7 mA each | 0.501 mA | tt | schematic |
 | Supply current, post amplifier, at tt | at most 0.5 mA | 0.327 mA | tt | schematic |
-| Supply current, limiter, at tt | at most 0.8 mA | 0.588 mA | tt | schematic |
-| done high at the switch to PRBS-7 | 1 | 1 | every corner | schematic |
+| Supply current, limiter, at tt | at most 0.8 mA | 0.589 mA | tt | schematic |
+| done high at the switch to PRBS-7 | 1 | 1 | every corner | extracted |
+| Planted faults: the common-mode mirror's diode on the output side, outp beside the TIA's input | caught | both caught, by `la_cm` and `tia_damping` | | drawn core |
 | Model bandwidth against the transistors | at most 10 % | not built | | |
 | Logic bench, reset test, flow slack and violations | | not built | | |
 | Q at 1 uA peak-to-peak (stretch) | at least 7 | not built | | |
@@ -108,27 +116,32 @@ The offset figure is a first cut. The offset bench runs the successive-approxima
 DC on the transistors, on the first limiter stage, and measures the threshold left at dout with
 the half-LSB cell on. It leaves out the comparator's own offset, which the clocked bisection and
 the model will add, so the row is met but listed as open work in `signoff/pending`. Before trim
-the offset reaches 1.19 uA (ff_hot).
+the offset reaches 1.49 uA (ff_hot).
 
-Per corner, from the same run:
+Per corner, from the same run (all from the extracted core):
 
 | Corner | Transimpedance | Bandwidth | Noise | TIA PM | Damping, main | CM PM | Eye | Power | Code |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 104.6 dBOhm | 554 MHz | 48.0 nA | 68.6 deg | 0.696 | 71.7 deg | 0.965 UI | 3.67 mW | 23 |
-| ss_hot | 104.5 dBOhm | 509 MHz | 48.5 nA | 66.5 deg | 0.656 | 85.2 deg | 0.944 UI | 2.65 mW | 24 |
-| ss_cold | 106.2 dBOhm | 562 MHz | 42.7 nA | 65.5 deg | 0.648 | 81.2 deg | 0.936 UI | 2.51 mW | 26 |
-| ff_cold | 104.6 dBOhm | 628 MHz | 48.0 nA | 69.6 deg | 0.716 | 60.5 deg | 0.961 UI | 5.12 mW | 23 |
-| ff_hot | 103.1 dBOhm | 582 MHz | 54.5 nA | 70.3 deg | 0.719 | 70.9 deg | 0.947 UI | 5.16 mW | 23 |
+| tt | 104.6 dBOhm | 459 MHz | 42.7 nA | 69.0 deg | 0.717 | 65.5 deg | 0.961 UI | 3.66 mW | 23 |
+| ss_hot | 104.5 dBOhm | 419 MHz | 42.2 nA | 67.0 deg | 0.673 | 83.0 deg | 0.933 UI | 2.63 mW | 24 |
+| ss_cold | 106.2 dBOhm | 461 MHz | 37.6 nA | 66.2 deg | 0.673 | 77.9 deg | 0.943 UI | 2.49 mW | 25 |
+| ff_cold | 104.6 dBOhm | 525 MHz | 43.6 nA | 70.1 deg | 0.744 | 52.0 deg | 0.956 UI | 5.13 mW | 23 |
+| ff_hot | 103.1 dBOhm | 488 MHz | 49.1 nA | 70.5 deg | 0.738 | 64.6 deg | 0.939 UI | 5.18 mW | 23 |
+
+On the schematic with estimated wire loads (the run on commit 19a8c68, before the core was drawn)
+the bandwidth was 554 MHz at tt and 509 MHz at ss_hot, the noise 48.0 nA at tt, and the
+common-mode margin 60.5 deg at ff_cold: the drawn wires load the TIA outputs and the PA outputs
+more than the estimates did (`doc/layout.md`).
 
 The damping row holds tt alone; at the other corners the phase-margin row holds the loop. The
-lane's final code for the 6 uA average is 23 to 26 over the corners, against 24 at nominal.
+lane's final code for the 6 uA average is 23 to 25 over the corners, against 24 at nominal.
 
 The four crossings of the ranges (fast transistors hot at 1.62 V, slow transistors with low
 passives, fast transistors with high passives, slow and cold at 1.98 V) meet every row that their
-short benches feed, in one run of `make crossings` on commit d177d45 (`doc/crossings.md`). The
-worst figures there are 101.7 dBOhm, 499 MHz, 54.8 nA, 65.0 deg of TIA margin, 61.2 deg of
-common-mode margin, 4.6 mV of common-mode error, 0.519 us of start-up and 324 ns of comparator
-settling.
+short benches feed, in one run of `make crossings` on commit 2e2dc77 on the extracted core
+(`doc/crossings.md`). The worst figures there are 101.7 dBOhm, 413 MHz, 49.2 nA, 65.5 deg of TIA
+margin, 52.5 deg of common-mode margin, 4.7 mV of common-mode error, 0.520 us of start-up and
+324 ns of comparator settling.
 
 ## Use
 

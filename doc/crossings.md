@@ -41,7 +41,27 @@ the lowest bandwidth of all runs, still 164 MHz above the limit.
 | ff, -40 C, 1.62 V, high R and C | 70.45 | 77.78 | 514.6 | 40.80 | 4.025 | 0.4778 |
 | ff, 85 C, 1.62 V, high R and C | 71.72 | 84.30 | 463.7 | 45.53 | 0.655 | 0.5197 |
 
-## Results
+## Results on the extracted core
+
+One run of `make crossings` on commit 2e2dc77, with the core drawn and its extraction simulated
+(the limiter, DAC, comparator and bias still schematics with estimated wire loads), ended in
+SIGNOFF PASS with every row met:
+
+| Crossing | Transimpedance (dBOhm) | Bandwidth (MHz) | Noise (nA rms) | TIA PM (deg) | CM PM (deg) | la_cm (mV) | Start-up (us) |
+|---|---|---|---|---|---|---|---|
+| Limit | at least 70 | at least 300 | at most 90 (stretch 60) | at least 60 | at least 45 | at most 50 | at most 0.7 |
+| ff_hot_low_vdd | 101.70 | 488.3 | 49.19 | 71.01 | 72.19 | 2.562 | 0.4623 |
+| ss_cold_low_rc | 102.91 | 580.2 | 45.41 | 65.52 | 71.77 | 4.660 | 0.4681 |
+| ff_cold_high_rc | 107.79 | 412.6 | 36.51 | 71.28 | 52.45 | 0.595 | 0.4765 |
+| ss_cold_high_vdd | 107.37 | 452.6 | 37.27 | 66.55 | 55.60 | 1.357 | 0.5198 |
+
+The comparator's settling is 224 ns at the first two crossings and 324 ns at the last two (at most
+375). The drawn wires cost bandwidth and common-mode margin at every crossing, as at the sign-off
+corners (`doc/layout.md`); the common-mode loop's least margin is 52.45 deg at ff_cold_high_rc,
+the crossing that `signoff/dhow_lane_crossing.toml` keeps in CI. The tables that follow are from
+before the core was drawn.
+
+## Results on the schematic
 
 Every figure below is from the schematic with estimated wire loads, from one run of
 `make crossings` on commit d177d45 (2026-12-21), with the netlists that `make netlist` writes from

@@ -16,7 +16,7 @@ West to east: main TIA, the common-mode sense resistor r_sp, the PA, r_sn, the d
 VDD rail (metal1) runs along the top; the VSS rail (metal1 to metal3) runs under the devices, and
 under it lies the strip of MIM capacitors (c_cm, c_pa_replica, c_pd_dummy, c_dac_replica, c_ref)
 with r_ref, their top plates reached on metal4 and their bottom plates joined to the VSS rail in
-metal3. The core is 77 um by 86 um; signoff gives 6615 um2 for its area.
+metal3. The core is 77.5 um by 85.3 um; signoff gives 6615 um2 for its area.
 
 Layers: metal1 inside the devices and in the rails, metal2 for the source, drain and gate straps
 and short wires, metal3 for long verticals, metal4 for the wires to the capacitors' top plates
@@ -64,10 +64,11 @@ their names under a layout fault.
 
 ## Checks
 
-`signoff run signoff/core.toml` on this layout passed: zero DRC errors in the kit's KLayout deck
-and in Magic's full rules, LVS matched by netgen, and the row on the core alone,
-`core_tia_phase_margin` (the main TIA's loop with the bench's own bias, `benches/core_loop.sp`),
-at 68.6 to 72.4 deg over the five corners. Antenna and density rules are not run (signoff notes
+`signoff run signoff/core.toml` on this layout, in the clean-clone run of `.ci/run` on commit
+2e2dc77, ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, LVS matched by netgen, and the row on the core alone, `core_tia_phase_margin` (the main
+TIA's loop with the bench's own bias, `benches/core_loop.sp`), at 68.7 to 72.4 deg over the five
+corners. Antenna and density rules are not run (signoff notes
 them as not run). Every bench of `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`
 that includes the core simulates this extraction: capacitance only, as the kit's Magic extracts
 no inductance and wire resistance only where a cell asks for "rc".
@@ -76,7 +77,8 @@ The figures on the extraction are in the README's results table, each labelled.
 
 ## What the extraction changed
 
-At tt against the schematic with estimated wire loads (the 19a8c68 run), on the same circuit:
+From the 2e2dc77 run against the schematic with estimated wire loads (the 19a8c68 run), on the
+same circuit:
 the bandwidth fell from 554 to 459 MHz and at ss_hot from 509 to 418 MHz, mostly from the
 wires between the TIAs and the PA and from the PA's outputs to the north edge; the TIA's damping
 moved from 0.696 to 0.717; the PA's common-mode loop at ff_cold moved from 60.5 to 52.0 deg.

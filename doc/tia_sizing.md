@@ -76,8 +76,18 @@ both between 0.65 and 0.85 at tt, and the phase-margin row holds 60 degrees at e
 | ff_cold | 0.716 | 0.757 | 69.6 deg | 74.5 deg |
 | ff_hot | 0.719 | 0.745 | 70.3 deg | 74.1 deg |
 
-From the clean-clone run of `.ci/run` on commit 19a8c68 (schematic with estimated wire loads). The
-values were chosen at tt with the first limiter, where the main loop came to 0.711. Runs of `loop`
+From the clean-clone run of `.ci/run` on commit 19a8c68 (schematic with estimated wire loads).
+On the drawn core's extraction, from the clean-clone run on commit 2e2dc77:
+
+| Corner | Damping, main | Damping, dummy | Phase margin, main | Phase margin, dummy |
+|---|---|---|---|---|
+| tt | 0.717 | 0.712 | 69.0 deg | 71.9 deg |
+| ss_hot | 0.673 | 0.678 | 67.0 deg | 69.8 deg |
+| ss_cold | 0.673 | 0.678 | 66.2 deg | 69.4 deg |
+| ff_cold | 0.744 | 0.758 | 70.1 deg | 74.5 deg |
+| ff_hot | 0.738 | 0.745 | 70.5 deg | 74.1 deg |
+
+The sizing was made on the schematic. The values were chosen at tt with the first limiter, where the main loop came to 0.711. Runs of `loop`
 before and after the smaller limiter alone moved it to 0.696. The likely path is the PA's input
 capacitance, whose Miller share grows with the PA's gain at high frequency once its load is
 lighter; that was not isolated.
