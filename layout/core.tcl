@@ -1,19 +1,19 @@
 # The core (main TIA, dummy TIA, post amplifier) drawn with the kit's own device generators.
-# Run by `make layout`: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
+# Run by `make gds`: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
 # Writes build/layout/core.gds. Every device is one of the kit's generated cells; this script
 # places them and draws the wires. Coordinates are in um.
 #
-# Floor plan, west to east: main TIA | r_sp | PA | r_sn | r_ref | dummy TIA (the main's mirror
-# image about the PA's axis, x = 0). VDD rail on top (metal1), VSS rail below the devices
-# (metal1 to metal3), the MIM capacitors in a strip under the VSS rail with their top plates
-# reached on metal4. Ports: iin, fb on the west edge, iref, fbd on the east edge, cms and cmr
-# side by side inside the PA (the lane joins them; keeping that wire short keeps the
-# common-mode loop's margin), the rest on the north edge. Layers: metal1 inside devices and the rails, metal2 straps and short wires,
-# metal3 long verticals, metal4 to the capacitors' top plates.
+# Floor plan, west to east: main TIA | r_sp | PA | r_sn | dummy TIA (the main's mirror image
+# about the PA's axis, x = 0). VDD rail on top (metal1, y = 47 to 48), VSS rail below the
+# devices (metal1 to metal3, y = 0 to 1), the MIM capacitors and r_ref in a strip under the VSS
+# rail, the capacitors' top plates reached on metal4. Ports: iin, fb on the west edge, iref,
+# fbd on the east edge, cms and cmr side by side inside the PA (the lane joins them; keeping
+# that wire short keeps the common-mode loop's margin), the rest on the north edge. Layers:
+# metal1 inside devices and the rails, metal2 straps and short wires, metal3 long verticals,
+# metal4 to the capacitors' top plates and for two wires that cross others.
 
 set out [file normalize build/layout]
 file mkdir $out
-set top 48.0 ;# top of the device area; the VDD rail is 47 to 48
 
 # the kit's generators draw in internal units, so the units switch only around them
 proc mk {type args} {
@@ -63,9 +63,9 @@ proc label_port {name layer x y} {
 
 # A transistor from the generator, W the total width over nf fingers. Its guard ring is tied
 # in metal1 on the side `tie` (gt top, gb bottom); two cells that share a ring side tie it
-# once, as the ties' contacts would otherwise come too close at the shared corner. Gate pads sit in a row above (gate row gt)
-# and below (gb) the fingers; the rows named in `rows` are strapped in metal1, and two rows
-# are joined on the west side. D(name) keeps x, y, half sizes, the strips' x and the rows' y.
+# once, as the ties' contacts would otherwise come too close at the shared corner. Gate pads
+# sit in a row above (gate row gt) and below (gb) the fingers; the rows named in `rows` are
+# strapped in metal1, and two rows are joined on the west side. D(name) keeps x, y, half sizes, the strips' x and the rows' y.
 # y is the ring's top (at top), bottom (at bot) or the device's centre (at mid).
 proc mos {name type x y W L nf tie {rows gt} {at mid}} {
     set w [expr {double($W)/$nf}]
@@ -319,7 +319,7 @@ hw metal1 -8.895 -6.375 [dv m_cmld gt] 0.23
 rect metal1 -8.46 46.2 -8.09 [expr {[dv m_cmld gt]+0.115}]
 stack -8.205 44.6 1 4
 vw metal4 -8.205 18.55 44.6
-# vcmfb: cmlo drain, across on metal4 to the vertical at x = 6.395
+# vcmfb: cmlo drain, across on metal4 to the vertical over cmn's drain
 stack -6.275 44.6 1 4
 vw metal4 -6.275 43.0 44.6
 hw metal4 -6.425 [expr {[drn m_cmn]+0.15}] 43.0
