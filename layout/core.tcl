@@ -55,9 +55,7 @@ proc label_net {name layer x y} {
     label $name FreeSans 0.2um 0 0 0 c $layer
 }
 proc label_port {name layer x y} {
-    box [expr {$x-0.15}]um [expr {$y-0.15}]um [expr {$x+0.15}]um [expr {$y+0.15}]um
-    paint $layer
-    label $name FreeSans 0.2um 0 0 0 c $layer
+    label_net $name $layer $x $y
     port make
 }
 
@@ -65,19 +63,17 @@ proc label_port {name layer x y} {
 # in metal1 on the side `tie` (gt top, gb bottom); two cells that share a ring side tie it
 # once, as the ties' contacts would otherwise come too close at the shared corner. Gate pads
 # sit in a row above (gate row gt) and below (gb) the fingers; the rows named in `rows` are
-# strapped in metal1, and two rows are joined on the west side. D(name) keeps x, y, half sizes, the strips' x and the rows' y.
-# y is the ring's top (at top), bottom (at bot) or the device's centre (at mid).
+# strapped in metal1, and two rows are joined on the west side. D(name) keeps x, y, the
+# ring's bottom (rb), the strips' x and the rows' y. y is the ring's top (at top),
+# bottom (at bot) or the device's centre (at mid).
 proc mos {name type x y W L nf tie {rows gt} {at mid}} {
     set w [expr {double($W)/$nf}]
     # pads only on the rows in use (an unused pad is below metal1's minimum area)
     set tc [expr {"gt" in $rows || $rows eq ""}]
     set bc [expr {"gb" in $rows || $rows eq ""}]
     # tie "" leaves the ring untied, where a neighbour sharing it ties it
-    if {$tie eq ""} {
-        set g [mk $type w $w l $L nf $nf topc $tc botc $bc]
-    } else {
-        set g [mk $type w $w l $L nf $nf via$tie 100 topc $tc botc $bc]
-    }
+    set ties [expr {$tie eq "" ? {} : [list via$tie 100]}]
+    set g [mk $type w $w l $L nf $nf {*}$ties topc $tc botc $bc]
     lassign [fbox $g] x1 y1 x2 y2
     set hx $x2
     set hy $y2
@@ -88,7 +84,7 @@ proc mos {name type x y W L nf tie {rows gt} {at mid}} {
     for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x - $nf*$p/2 + $i*$p}] }
     set gt [expr {$y + $hy - 0.51}]
     set gb [expr {$y - $hy + 0.51}]
-    set ::D($name) [dict create x $x y $y hx $hx hy $hy w $w xs $xs gt $gt gb $gb]
+    set ::D($name) [dict create x $x y $y rb [expr {$y - $hy}] xs $xs gt $gt gb $gb]
     set xa [lindex $xs 0]
     set xb [lindex $xs end]
     foreach r $rows { hw metal1 [expr {$xa+0.1}] [expr {$xb-0.1}] [dict get $::D($name) $r] 0.23 }
@@ -112,11 +108,11 @@ proc strap {name parity y {x1 {}} {x2 {}}} {
 # a resistor from the generator, its body vertical, placed by the bottom of its guard ring;
 # R(name) keeps the centres of its two pads
 proc res {name type x ybot l {tie 0}} {
-    if {$tie} { set g [mk $type l $l viagb 100] } else { set g [mk $type l $l] }
+    set g [mk $type l $l {*}[expr {$tie ? {viagb 100} : {}}]]
     lassign [fbox $g] x1 y1 x2 y2
     set y [expr {$ybot + $y2}]
     put $g $name $x $y
-    set ::R($name) [dict create x $x top [expr {$y + $y2 - 1.65}] bot [expr {$y - $y2 + 1.65}] hy $y2 hx $x2]
+    set ::R($name) [dict create x $x top [expr {$y + $y2 - 1.65}] bot [expr {$y - $y2 + 1.65}]]
 }
 proc rv {name key} { return [dict get $::R($name) $key] }
 # a MiM capacitor from the generator, placed by the centre of its plate; C(name) keeps the
@@ -125,7 +121,7 @@ proc cap {name x y w l} {
     set g [mk cap_mim_m3_1 w $w l $l]
     lassign [fbox $g] x1 y1 x2 y2
     put $g $name [expr {$x - ($x1+$x2)/2}] $y
-    set ::C($name) [dict create x $x y $y hw [expr {$w/2}] hl [expr {$l/2}] mx [expr {$x - ($x1+$x2)/2 + $x2 + 1.0}]]
+    set ::C($name) [dict create x $x y $y hw [expr {$w/2}] hl [expr {$l/2}]]
 }
 proc cv {name key} { return [dict get $::C($name) $key] }
 
@@ -163,7 +159,7 @@ foreach x [strap m_src even 45.75] { vw metal2 $x 45.75 47.1 0.26 ; via via1 $x 
 strap m_in even 39.2 {} 13.0
 vw metal2 13.0 0.4 39.33 0.3
 via via1 13.0 0.5
-via via1 13.0 [expr {[dv m_in y] - [dv m_in hy]}]
+via via1 13.0 [dv m_in rb]
 via via2 13.0 [cv c_comp y]
 rect metal1 0.6 0.9 1.8 1.45
 # in: gate rows out to the west edge on metal3
@@ -224,7 +220,7 @@ strap m_tail odd 18.6 {} 0
 strap m_trim odd 18.6 0 {}
 strap m_tail even 15.3 {} 0
 strap m_trim even 15.3 0 {}
-set yt [expr {[dv m_tail y] - [dv m_tail hy]}]
+set yt [dv m_tail rb]
 foreach x [list [lindex [dv m_tail xs] 0] [lindex [dv m_trim xs] end]] { vw metal2 $x $yt 15.3 0.26 ; via via1 $x $yt }
 foreach x {-3.0 3.0} { vw metal1 $x 0.9 $yt 0.6 }
 # vtail up to the pair's track
@@ -252,9 +248,9 @@ foreach x [list [src m_cmp] [drn m_cmtail] [src m_cmn]] { via via1 $x 17.45 }
 hw metal2 [expr {[src m_cmp]-0.165}] [expr {[src m_cmn]+0.165}] 17.45 0.26
 # sources of cmtail and of the replica nfet straight down to their rings; rings to the rail
 foreach {n ytop} {m_cmtail 17.2 m_repn 18.5} {
-    rect metal1 [expr {[src $n]-0.115}] [expr {[dv $n y]-[dv $n hy]}] [expr {[src $n]+0.115}] $ytop
+    rect metal1 [expr {[src $n]-0.115}] [dv $n rb] [expr {[src $n]+0.115}] $ytop
 }
-foreach n {m_cmp m_cmtail m_cmn m_repn} { vw metal1 [dv $n x] 0.9 [expr {[dv $n y]-[dv $n hy]}] 0.4 }
+foreach n {m_cmp m_cmtail m_cmn m_repn} { vw metal1 [dv $n x] 0.9 [dv $n rb] 0.4 }
 # vbn: the tail gate to the cmtail gate, and up to the north edge
 via via1 [dv m_cmtail x] [dv m_cmtail gt]
 rect metal2 [expr {[dv m_cmtail x]-0.165}] [expr {[dv m_cmtail gt]-0.13}] [expr {$xvbn+0.165}] [expr {$yg+0.13}]
@@ -339,15 +335,9 @@ load core -silent
 units microns
 snap internal
 set xe 43.0 ;# east edge (the capacitor strip is wider than the rows above it)
-box 0 0 0 0
-getcell tia child 0 0 parent -34.5um 0um
-identify xtia_main
-box 0 0 0 0
-getcell tia h child 0 0 parent 34.5um 0um
-identify xtia_dummy
-box 0 0 0 0
-getcell pa child 0 0 parent 0um 0um
-identify xpa
+put tia xtia_main -34.5 0
+put tia xtia_dummy 34.5 0 h
+put pa xpa 0 0
 
 # rails: VDD in metal1 on top; VSS in metal1 to metal3 with vias along it
 rect metal1 -34.5 47.0 34.5 48.0
