@@ -178,3 +178,18 @@ so this is positive feedback worth roughly a negative 30 fF at the input: the ma
 0.717 to 0.632 and its phase margin at ss_cold from 66.2 to 59.1 deg (signoff sim of loop in a
 patched copy). In a scratch run of the loop deck, 1 fF between outp and iin gave 57.6 deg at tt
 and 4 fF gave 21.7 deg: the PA's outputs must be kept away from the TIA's input.
+
+## First DRC of the drawn core
+
+The first full drawing of the core had 54 errors in Magic's full rules. Causes and fixes:
+- Devices that share a guard ring side (the PA pair's units, the common-mode loads) each tied
+  their ring in metal1, and the two rows of contacts met at the shared corner closer than the
+  contact spacing: only one of each pair of neighbours ties the shared ring now.
+- A metal3 joint from a capacitor's bottom plate to the VSS rail and a neighbouring capacitor's
+  edge came within 1.34 um of a MIM plate and 0.3 um of other metal3: each bottom plate now
+  reaches the rail through its own metal3 beyond the contact tab, and c_pa_replica moved east.
+- Vias without the one-sided metal enclosure, unused gate pads below metal1's minimum area, and
+  notches where two wires met end to end: the via helper draws the enclosing pads, the
+  generator draws gate pads only on the rows in use, and the wires overlap at their joints.
+All were found by Magic's DRC in the drawing script's own runs before the first signoff run, which
+passed DRC (Magic and KLayout) and LVS.
