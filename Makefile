@@ -1,5 +1,6 @@
 CONFIG := signoff/dhow_lane.toml
-TYPICAL_BENCHES := ac noise loop dc startup current comp_timing lane
+TYPICAL_BENCHES := ac noise loop dc startup current comp_timing model_check lane
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 SIZING_DENSITIES := 6u,8u,10u,12u,14u,16u,18u,20u,23u,26u,30u,35u,40u,50u
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CROSSINGS := crossings/dhow_lane_crossings.toml
@@ -14,7 +15,7 @@ PYTHON_EXE ?= python3
 
 include rtl/build.mk
 
-.PHONY: all typ signoff test stimulus sizing mc crossings netlist gds layout layout-plot
+.PHONY: all typ signoff test stimulus sizing mc crossings netlist gds layout layout-plot model-check eye-long
 
 all: rtl
 
@@ -38,6 +39,14 @@ test: rtl gds
 sizing:
 	signoff sim $(CONFIG) device --corner tt --at density=$(SIZING_DENSITIES)
 	python3 benches/tia_sizing.py build/signoff/dhow_lane.sim.device/spec/device/tt_density_*/run.log
+
+# the lane model against the transistors' bandwidth and noise, at every corner
+model-check: rtl gds
+	signoff sim $(CONFIG) model_check --corner $(CORNERS) -j 5
+
+# PRBS-15 at 1 uA peak-to-peak on the lane model with its noise, at every corner
+eye-long: rtl gds
+	signoff sim $(CONFIG) eye_long --corner $(CORNERS) -j 5
 
 # mismatch of the offset, dac and comparator benches, 30 fixed-seed samples at typical
 mc: rtl gds

@@ -109,6 +109,17 @@ let lsb_ua = ($i_code63 - $i_zero)*1e6/63
 let dnl_mid_ua = abs(($i_code32 - $i_code31)*1e6 - lsb_ua)
 print i_bit0_ua i_bit1_ua i_bit2_ua i_bit3_ua i_bit4_ua i_bit5_ua i_half_ua i_off_pa lsb_ua dnl_mid_ua
 
+* worst bit weight against the mean lsb
+let bit_ua = vector(6)
+let bit_ua[0] = i_bit0_ua
+let bit_ua[1] = i_bit1_ua
+let bit_ua[2] = i_bit2_ua
+let bit_ua[3] = i_bit3_ua
+let bit_ua[4] = i_bit4_ua
+let bit_ua[5] = i_bit5_ua
+let weight_error_lsb = vecmax(abs(bit_ua/lsb_ua - 2^vector(6)))
+print weight_error_lsb
+
 * full scale with the half cell, over the input range
 alterparam halfbit = 1
 reset

@@ -67,11 +67,42 @@ header, no `time` or `v(dout)` column, time running backwards), a record that en
 start, a `dout` that never rises above 0 V or never crosses the threshold after the start, and a
 record too short to find the delay.
 
+## Q-factor
+
+`python3 -m eye.q_factor FILE [--skip N] [--lag-max N]` reads the eye samples that the lane
+model's testbench writes: a header `# ui_ps 2000 phases 20 bits 32767` (these three keys only,
+positive integers, any order), then one line per unit interval k with the bit sent (0 or 1) and
+`phases` samples of the post-amplifier's differential output in volts, taken at
+k*UI + p*UI/phases from the start of that unit interval at the light. A relative file name is
+taken in `$SIGNOFF_DIR` as for `eye.lane_eye`.
+
+For each lag from 0 to `--lag-max` (default 4) UI and each phase, the samples of line k + lag are
+grouped by bit k, for every k from `--skip` (default 0) that has such a line, and
+Q = |mean_one - mean_zero| / (sigma_one + sigma_zero) with population sigmas. The largest Q is
+reported with the point where it is found (the smallest lag, then the smallest phase, wins a tie).
+Since the difference of the means is taken in magnitude, an inverting lane gives the same Q.
+
+| result | meaning |
+| --- | --- |
+| `q` | largest Q, 4 decimals |
+| `q_lag_ui` | lag of that point, UI |
+| `q_phase_ui` | phase of that point, UI (phase / phases) |
+| `q_mean_one_mv`, `q_mean_zero_mv` | mean of the ones and the zeros there, mV, signed |
+| `q_sigma_one_mv`, `q_sigma_zero_mv` | their population sigmas, mV |
+
+The command exits with 1 and a message on standard error, and prints no figures, for a missing
+or empty file, a missing or malformed header, a line with the wrong number of entries, an entry
+that is not a number, a bit other than 0 or 1, nan or inf, a line count that differs from `bits`,
+fewer than 100 ones or zeros at any lag tried, and any lag and phase where both levels have zero
+sigma (Q undefined there).
+
 ## Tests
 
 ```
-python3 -m pytest tests/test_eye.py
+python3 -m pytest tests/test_eye.py tests/test_q_factor.py
 ```
 
 The tests build their waveforms from edge lists with known delay, jitter and duty-cycle
-distortion, and check the generated stimulus against `eye/prbs.py`.
+distortion, and check the generated stimulus against `eye/prbs.py`. The Q-factor tests draw
+Gaussian levels with a fixed seed at a known lag and phase, with only noise or a narrower eye
+elsewhere, and check that garbled sample files are refused.
