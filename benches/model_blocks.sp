@@ -1,5 +1,5 @@
 model block runs: one lane's blocks at one corner and one mismatch draw
-* run by model/blocks.py in the signoff run folder, which holds the header, the cells and the kit cells
+* run by model/lane.py in the signoff run folder, which holds the header, the cells and the kit cells
 .include header.spice
 .include cells.spice
 .include kit_cells.spice
@@ -38,7 +38,8 @@ xset2 set2 0 0 VBENCH VBENCH code2 sky130_fd_sc_hd__buf_1
 xset1 set1 0 0 VBENCH VBENCH code1 sky130_fd_sc_hd__buf_1
 xset0 set0 0 0 VBENCH VBENCH code0 sky130_fd_sc_hd__buf_1
 xseth seth 0 0 VBENCH VBENCH half sky130_fd_sc_hd__buf_1
-vclock clock_source 0 pulse(0 0 2n 100p 100p 24.9n 50n)
+* clock: a falling edge every 200 ns from 150 ns, used by the comparator's bisection alone
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 150n 200n)
 xclock clock_source 0 0 VBENCH VBENCH clk sky130_fd_sc_hd__buf_2
 
 * next-stage loads
@@ -51,6 +52,10 @@ option noopiter
 set wr_singlescale
 set wr_vecnames
 
+* the search, the offset after it and the comparator's bisection are left out at a corner
+* without mismatch, where model/lane.py sets this to 0
+set offset_figures = 1
+
 * supply level for the code sources
 op
 let level = v(vbench)
@@ -59,7 +64,6 @@ set level = "$&level"
 * transimpedance, tia and post amplifier at code 24 and a 6 uA average, as the ac bench runs them
 alter vcode4 dc = $level
 alter vcode3 dc = $level
-op
 ac dec 20 1k 10g
 let tia_re = real(v(xcore.vtia_main))
 let tia_im = imag(v(xcore.vtia_main))
@@ -91,7 +95,7 @@ print in_rms_na
 setplot previous
 wrdata noise_output.txt onoise_spectrum
 
-* dac bit currents into the tia input, against the zero code
+* dac bit currents into the tia input at a 6 uA average, against the zero code
 alter vcode4 dc = 0
 alter vcode3 dc = 0
 op
@@ -118,45 +122,79 @@ let dac_bit5_ua = 1e6*($i_bit5 - $i_zero)
 let dac_half_ua = 1e6*($i_half - $i_zero)
 print dac_bit0_ua dac_bit1_ua dac_bit2_ua dac_bit3_ua dac_bit4_ua dac_bit5_ua dac_half_ua
 
-* thresholds at code 0: the post amplifier's by secant steps, it is linear there
-alter iph dc = 0
-op
-let pa_first = v(voutp) - v(voutn)
-set pa_first = "$&pa_first"
-alter iph dc = 1u
-op
-let pa_second = v(voutp) - v(voutn)
-set pa_second = "$&pa_second"
-let estimate = 1e-6*$pa_first/($pa_first - $pa_second)
-set estimate = "$&estimate"
-alter iph dc = $estimate
-op
-let pa_third = v(voutp) - v(voutn)
-let i_pa = $estimate - pa_third*($estimate - 1e-6)/(pa_third - $pa_second)
-set i_pa = "$&i_pa"
+* search at a 6 uA average, bit by bit as the logic runs it, deciding on the first stage
+if $offset_figures
+  let code_dc = 0
+  set code_dc = 0
+  foreach bit 5 4 3 2 1 0
+    alter vcode$bit dc = $level
+    op
+    let weight = 2^$bit
+    if v(vo1p) lt v(vo1n)
+      alter vcode$bit dc = 0
+    else
+      let code_dc = $code_dc + weight
+      set code_dc = "$&code_dc"
+    end
+  end
+  let code_dc = $code_dc
+  print code_dc
+end
 
-* the first limiter stage by secant steps from there
-set x_last = $estimate
-let f_last = pa_third
-set f_last = "$&f_last"
+* thresholds at code 0: the post amplifier's by secant steps from 0 uA, it is linear there
+alter vhalf dc = 0
+foreach bit 0 1 2 3 4 5
+  alter vcode$bit dc = 0
+end
+set x_now = 0
+set x_last = 0
+set f_last = 0
+repeat 3
+  alter iph dc = $x_now
+  op
+  let f_now = v(voutp) - v(voutn)
+  if $x_now eq $x_last
+    let x_next = 0.2e-6
+  else
+    let x_next = $x_now - f_now*($x_now - $x_last)/(f_now - $f_last)
+  end
+  set x_last = $x_now
+  set f_last = "$&f_now"
+  set x_now = "$&x_next"
+end
+set i_pa = $x_now
+
+* the first limiter stage: its gain from the photocurrent from two points 20 nA apart, then
+* Newton steps with that gain, which stay stable where secant steps would not
 set x_now = $i_pa
-repeat 4
+set f_last = 0
+set gain_la1 = 0
+foreach step 0 1 2 3
   alter iph dc = $x_now
   op
   let f_now = v(vo1p) - v(vo1n)
-  let x_next = $x_now - f_now*($x_now - $x_last)/(f_now - $f_last)
-  set x_last = $x_now
+  if $step eq 0
+    let x_next = $x_now + 20e-9
+  else
+    if $step eq 1
+      let slope = (f_now - $f_last)/20e-9
+      set gain_la1 = "$&slope"
+    end
+    let x_next = $x_now - f_now/$gain_la1
+  end
   set f_last = "$&f_now"
   set x_now = "$&x_next"
 end
 set i_la1 = $x_now
 
-* the last stage by bisection, its gain is too high for secant steps
-let low = $i_la1 - 0.25e-6
-let high = $i_la1 + 0.25e-6
+* the last stage by bisection, its gain is too high for Newton steps
+let low = $i_la1 - 0.4e-6
+let high = $i_la1 + 0.4e-6
 set low = "$&low"
 set high = "$&high"
-repeat 9
+set first_low = $low
+set first_high = $high
+repeat 10
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alter iph dc = $middle
@@ -173,11 +211,139 @@ let path_pa_ua = 1e6*$i_pa
 let path_la1_ua = 1e6*$i_la1
 let path_la3_ua = 1e6*$i_la3
 let offset_before_ua = abs(path_la3_ua)
-print path_pa_ua path_la1_ua path_la3_ua offset_before_ua
+print path_pa_ua path_la1_ua path_la3_ua
+if $low gt $first_low
+  if $high lt $first_high
+    print offset_before_ua
+  end
+end
 
-* limiter stages and comparator filter about the last stage's threshold
+* comparator: clocked bisection through the first stage at code 0, in one transient from the
+* first stage's threshold that is stopped before every step, so that each step starts from the
+* last solution. The steps are a few nA; the photocurrent changes 10 ns after each rising
+* clock edge, 140 ns before the falling one, and the decision is read 40 ns after that. The
+* comparator's offset is the first stage's output midway between the last step that it
+* decided high and the last that it decided low.
+if $offset_figures
+  let low = $i_la1 - 8e-3/$gain_la1
+  let high = $i_la1 + 8e-3/$gain_la1
+  set low = "$&low"
+  set high = "$&high"
+  set first_low = $low
+  set first_high = $high
+  alter iph dc = $i_la1
+  save v(vo1p) v(vo1n) v(cmp)
+  set t_stop = 10e-9
+  set vo1_high = 1
+  set vo1_low = -1
+  repeat 5
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    delete all
+    stop when time > $t_stop
+    if $t_stop eq 10e-9
+      tran 1n 1.2u 0 50n
+    else
+      resume
+    end
+    alter iph dc = $middle
+    let t_next = $t_stop + 180e-9
+    set t_stop = "$&t_next"
+    delete all
+    stop when time > $t_stop
+    resume
+    let n = length(time)
+    let vo1 = v(vo1p)[n-1] - v(vo1n)[n-1]
+    if v(cmp)[n-1] gt $level/2
+      set high = $middle
+      set vo1_high = "$&vo1"
+    else
+      set low = $middle
+      set vo1_low = "$&vo1"
+    end
+    let t_next = $t_stop + 20e-9
+    set t_stop = "$&t_next"
+  end
+  delete all
+  let comp_offset_mv = 1e3*($vo1_low + $vo1_high)/2
+  if $vo1_high lt 0.5
+    if $vo1_low gt -0.5
+      print comp_offset_mv
+    end
+  end
+end
+
+* limited swings, 3 uA to either side, from operating points: in the transient the lane
+* would take microseconds to recover from them
+delete all
+foreach side 3e-6 -3e-6
+  let drive = $i_la3 + $side
+  set drive = "$&drive"
+  alter iph dc = $drive
+  op
+  let swing_la1 = v(vo1p) - v(vo1n)
+  let swing_la2 = v(xla.o2p) - v(xla.o2n)
+  let swing_la3 = v(vlap) - v(vlan)
+  if $side gt 0
+    let swing_high_la1 = swing_la1
+    let swing_high_la2 = swing_la2
+    let swing_high_la3 = swing_la3
+    print swing_high_la1 swing_high_la2 swing_high_la3
+  else
+    let swing_low_la1 = swing_la1
+    let swing_low_la2 = swing_la2
+    let swing_low_la3 = swing_la3
+    print swing_low_la1 swing_low_la2 swing_low_la3
+  end
+end
+
+* offset after, dout's threshold against the 6 uA average with the half cell on, by bisection
+* about the threshold that the bit currents and the path's own give
+if $offset_figures
+  foreach bit 0 1 2 3 4 5
+    if floor($code_dc/2^$bit) - 2*floor($code_dc/2^($bit + 1)) gt 0.5
+      alter vcode$bit dc = $level
+    end
+  end
+  alter vhalf dc = $level
+  let estimate = $i_la3 + $i_half - $i_zero
+  let estimate = estimate + (floor($code_dc/1) - 2*floor($code_dc/2))*($i_bit0 - $i_zero)
+  let estimate = estimate + (floor($code_dc/2) - 2*floor($code_dc/4))*($i_bit1 - $i_zero)
+  let estimate = estimate + (floor($code_dc/4) - 2*floor($code_dc/8))*($i_bit2 - $i_zero)
+  let estimate = estimate + (floor($code_dc/8) - 2*floor($code_dc/16))*($i_bit3 - $i_zero)
+  let estimate = estimate + (floor($code_dc/16) - 2*floor($code_dc/32))*($i_bit4 - $i_zero)
+  let estimate = estimate + (floor($code_dc/32) - 2*floor($code_dc/64))*($i_bit5 - $i_zero)
+  let low = estimate - 32e-9
+  let high = estimate + 32e-9
+  set low = "$&low"
+  set high = "$&high"
+  set first_low = $low
+  set first_high = $high
+  repeat 6
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alter iph dc = $middle
+    op
+    if v(vlap) gt v(vlan)
+      set high = $middle
+    else
+      set low = $middle
+    end
+  end
+  let offset_after_dc_ua = 1e6*abs(($low + $high)/2 - 6e-6)
+  if $low gt $first_low
+    if $high lt $first_high
+      print offset_after_dc_ua
+    end
+  end
+end
+
+* limiter stages and comparator filter about the last stage's threshold, at code 0
+alter vhalf dc = 0
+foreach bit 0 1 2 3 4 5
+  alter vcode$bit dc = 0
+end
 alter iph dc = $i_la3
-op
 ac dec 20 1meg 10g
 let stage0_re = real(v(voutp) - v(voutn))
 let stage0_im = imag(v(voutp) - v(voutn))
@@ -190,96 +356,5 @@ let stage3_im = imag(v(vlap) - v(vlan))
 let filter_re = real(v(xcomp.vfilt2_p) - v(xcomp.vfilt2_n))
 let filter_im = imag(v(xcomp.vfilt2_p) - v(xcomp.vfilt2_n))
 wrdata ac_limiter.txt stage0_re stage0_im stage1_re stage1_im stage2_re stage2_im stage3_re stage3_im filter_re filter_im
-let stage1_gain = mag(v(vo1p) - v(vo1n))
-meas ac gain_la1 find stage1_gain at=1meg
-set gain_la1 = "$&gain_la1"
-
-* limited swings, 3 uA to either side
-let drive = $i_la3 + 3e-6
-set drive = "$&drive"
-alter iph dc = $drive
-op
-let swing_high_pa = v(voutp) - v(voutn)
-let swing_high_la1 = v(vo1p) - v(vo1n)
-let swing_high_la2 = v(xla.o2p) - v(xla.o2n)
-let swing_high_la3 = v(vlap) - v(vlan)
-print swing_high_pa swing_high_la1 swing_high_la2 swing_high_la3
-let drive = $i_la3 - 3e-6
-set drive = "$&drive"
-alter iph dc = $drive
-op
-let swing_low_pa = v(voutp) - v(voutn)
-let swing_low_la1 = v(vo1p) - v(vo1n)
-let swing_low_la2 = v(xla.o2p) - v(xla.o2n)
-let swing_low_la3 = v(vlap) - v(vlan)
-print swing_low_pa swing_low_la1 swing_low_la2 swing_low_la3
-
-* comparator: clocked bisection through the first stage, one decision a step on the
-* clock's falling edge at 2 ns; its offset is the first stage's output where it trips
-alter vclock pulse = [ $level 0 2n 100p 100p 24.9n 50n ]
-let low = $i_la1 - 12e-3/$gain_la1
-let high = $i_la1 + 12e-3/$gain_la1
-set low = "$&low"
-set high = "$&high"
-set first_low = $low
-set first_high = $high
-repeat 9
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alter iph dc = $middle
-  tran 0.5n 5n
-  let decision = v(cmp)[length(time) - 1]
-  if decision gt $level/2
-    set high = $middle
-  else
-    set low = $middle
-  end
-end
-alter vclock pulse = [ 0 0 2n 100p 100p 24.9n 50n ]
-let trip = ($low + $high)/2
-set trip = "$&trip"
-alter iph dc = $trip
-op
-let comp_offset_mv = 1e3*(v(vo1p) - v(vo1n))
-if $low gt $first_low
-  if $high lt $first_high
-    print comp_offset_mv
-  end
-end
-
-* search at a 6 uA average, bit by bit as the logic runs it, deciding on the first stage
-alter iph dc = 6e-6
-let code_dc = 0
-set code_dc = 0
-foreach bit 5 4 3 2 1 0
-  alter vcode$bit dc = $level
-  op
-  let weight = 2^$bit
-  if v(vo1p) lt v(vo1n)
-    alter vcode$bit dc = 0
-  else
-    let code_dc = $code_dc + weight
-    set code_dc = "$&code_dc"
-  end
-end
-alter vhalf dc = $level
-
-* offset after, dout's threshold against the 6 uA average
-set low = 5.5e-6
-set high = 6.5e-6
-repeat 10
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alter iph dc = $middle
-  op
-  if v(vlap) gt v(vlan)
-    set high = $middle
-  else
-    set low = $middle
-  end
-end
-let offset_after_dc_ua = 1e6*abs(($low + $high)/2 - 6e-6)
-let code_dc = $code_dc
-print offset_after_dc_ua code_dc
 .endc
 .end

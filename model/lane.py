@@ -143,13 +143,22 @@ def prepared_deck(folder, bench):
     return name
 
 
-def block_runs(folder):
-    """Printed figures and fitted model parameters of this corner and mismatch draw."""
+def block_runs(folder, offset=None):
+    """Printed figures and fitted model parameters of this corner and mismatch draw. Without
+    offset, the search, the offset after it and the comparator's bisection are left out; by
+    default they run only in a mismatch sample, since at a corner without one the comparator,
+    a symmetric schematic, has no offset."""
+    if offset is None:
+        offset = bool(os.environ.get("SIGNOFF_SEED", "").strip())
     deck = ROOT / "benches/model_blocks.sp"
-    (folder / deck.name).write_text(deck.read_text())
+    text = deck.read_text()
+    if not offset:
+        text = text.replace("set offset_figures = 1", "set offset_figures = 0")
+    (folder / deck.name).write_text(text)
     printed = figures(ngspice(folder, deck.name, "model_blocks.log"))
-    needed = ["in_rms_na", "path_pa_ua", "path_la1_ua", "path_la3_ua", "offset_before_ua",
-              "comp_offset_mv", "code_dc", "offset_after_dc_ua"]
+    needed = ["in_rms_na", "path_pa_ua", "path_la1_ua", "path_la3_ua", "offset_before_ua"]
+    if offset:
+        needed += ["comp_offset_mv", "code_dc", "offset_after_dc_ua"]
     needed += [f"dac_bit{bit}_ua" for bit in range(6)] + ["dac_half_ua"]
     needed += [f"swing_{side}_la{stage}" for side in ("high", "low") for stage in (1, 2, 3)]
     missing = [name for name in needed if name not in printed]
@@ -220,7 +229,7 @@ def fit(folder, printed):
     first_stage = parameters["V_LA1"] * np.tanh(
         parameters["A_LA1"] * ((i_la3 - i_pa) * transimpedance + parameters["V_OS_LA1"]) / parameters["V_LA1"])
     parameters["V_OS_LA3"] = -parameters["V_LA2"] * np.tanh(parameters["A_LA2"] * first_stage / parameters["V_LA2"])
-    parameters["V_OS_CMP"] = 1e-3 * printed["comp_offset_mv"]
+    parameters["V_OS_CMP"] = 1e-3 * printed.get("comp_offset_mv", 0.0)
 
     for bit in range(6):
         parameters[f"I_BIT{bit}"] = 1e-6 * printed[f"dac_bit{bit}_ua"]

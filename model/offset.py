@@ -7,7 +7,7 @@ AVERAGE = 6e-6
 
 def main():
     folder = run_folder()
-    printed, parameters = block_runs(folder)
+    printed, parameters = block_runs(folder, offset=True)
 
     # the model's search on 1010 at 1 and 11 uA, then dout's threshold on a slow ramp; noise is
     # left out, as in the transistors' runs

@@ -7,8 +7,8 @@ E {}
 T {comp, StrongARM offset comparator for the start-up search, deciding on the falling clk edge
 1.62 to 1.98 V, no static current
 two RC sections a side average the first limiter stage's outputs, an SR latch holds the decision
-offset sigma 1.90 mV over 30 samples at tt, 2 mV at most
-the filter settles by 324 ns at every corner, within the search's 375 ns, with at most 9.6 mV of ripple
+offset sigma 1.2 mV over 30 samples at tt, bisected in the lane, 2 mV at most
+the filter settles by 324 ns at every corner, within the search's 375 ns, with at most 12.8 mV of ripple
 matched: the two filter sides, the input pair, the latch, the reset switches and the buffers
 sensitive nodes: vfilt2_p, vfilt2_n, vdrain_p and vdrain_n, keep both sides alike} -800 -640 0 0 0.3 0.3 {}
 T {nrd and nrs are the models' own 0.14 / W on every fet. The symbols' 0.29 / W
@@ -37,14 +37,14 @@ N 0 230 0 250 {}
 C {lab_pin.sym} 0 250 0 1 {name=l5 lab=VSS}
 T {0.4 pF, 19 ns with r1_p} 200 180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 400 2 0 {name=r2_p W=0.69 L=304.8 model=res_high_po}
+C {sky130_fd_pr/res_high_po.sym} 0 400 2 0 {name=r2_p W=0.69 L=160 model=res_high_po}
 N 0 370 0 350 {}
 C {lab_pin.sym} 0 350 0 1 {name=l6 lab=vfilt1_p}
 N 0 430 0 450 {}
 C {lab_pin.sym} 0 450 0 1 {name=l7 lab=vfilt2_p}
 N 20 400 110 400 {}
 C {lab_pin.sym} 110 400 0 1 {name=l8 lab=VSS}
-T {144 kOhm, 18 ns with comp_p and the gate, light load on c1_p} 200 380 0 0 0.2 0.2 {}
+T {76 kOhm, 16 ns with comp_p and the gate, light load on c1_p} 200 380 0 0 0.2 0.2 {}
 
 T {averaging filter, inn side} -60 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 2 0 {name=r1_n W=1 L=146.9 model=res_high_po}
@@ -63,7 +63,7 @@ N 0 830 0 850 {}
 C {lab_pin.sym} 0 850 0 1 {name=l13 lab=VSS}
 T {matched to c1_p} 200 780 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 1000 2 0 {name=r2_n W=0.69 L=304.8 model=res_high_po}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 2 0 {name=r2_n W=0.69 L=160 model=res_high_po}
 N 0 970 0 950 {}
 C {lab_pin.sym} 0 950 0 1 {name=l14 lab=vfilt1_n}
 N 0 1030 0 1050 {}
@@ -96,7 +96,7 @@ T {twice the nfet} 200 1680 0 0 0.2 0.2 {}
 T {input pair and tail
 lvt: at a 0.75 V common mode and 1.62 V the regular nfet (vth near 0.6 V with body effect) has almost
 no overdrive, and a pfet pair of matching length (|vth| near 1 V) would not turn on} 1040 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=in_p W=40 L=0.75 nf=8 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=in_p W=80 L=0.75 nf=16 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 -30 1120 -50 {}
 C {lab_pin.sym} 1120 -50 0 1 {name=l25 lab=vdrain_p}
 C {lab_pin.sym} 1080 0 0 0 {name=l26 lab=vfilt2_p}
@@ -104,9 +104,9 @@ N 1120 0 1210 0 {}
 C {lab_pin.sym} 1210 0 0 1 {name=l27 lab=VSS}
 N 1120 30 1120 50 {}
 C {lab_pin.sym} 1120 50 0 1 {name=l28 lab=vtail}
-T {30 um2, 1.4 mV sigma for the pair, matched} 1300 -20 0 0 0.2 0.2 {}
+T {60 um2: the pair dominates the offset, 40 um gave 2.2 mV sigma alone, matched} 1300 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=in_n W=40 L=0.75 nf=8 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=in_n W=80 L=0.75 nf=16 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 170 1120 150 {}
 C {lab_pin.sym} 1120 150 0 1 {name=l29 lab=vdrain_n}
 C {lab_pin.sym} 1080 200 0 0 {name=l30 lab=vfilt2_n}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 0 1450 0 1 {name=l40 lab=eval}
 T {matched to comp_p} 200 1380 0 0 0.2 0.2 {}
 
 T {cross-coupled latch} 1040 490 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=lat_np W=4 L=0.3 nf=2 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=lat_np W=8 L=0.3 nf=4 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 1120 570 1120 550 {}
 C {lab_pin.sym} 1120 550 0 1 {name=l41 lab=set_n}
 C {lab_pin.sym} 1080 600 0 0 {name=l42 lab=reset_n}
@@ -151,9 +151,9 @@ N 1120 600 1210 600 {}
 C {lab_pin.sym} 1210 600 0 1 {name=l43 lab=VSS}
 N 1120 630 1120 650 {}
 C {lab_pin.sym} 1120 650 0 1 {name=l44 lab=vdrain_p}
-T {L = 0.3, minimum length mismatches four times worse} 1300 580 0 0 0.2 0.2 {}
+T {L = 0.3, minimum length mismatches four times worse; 8 um takes 0.1 mV off the sigma} 1300 580 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=lat_nn W=4 L=0.3 nf=2 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=lat_nn W=8 L=0.3 nf=4 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 1120 770 1120 750 {}
 C {lab_pin.sym} 1120 750 0 1 {name=l45 lab=reset_n}
 C {lab_pin.sym} 1080 800 0 0 {name=l46 lab=set_n}
