@@ -4,56 +4,18 @@ model block runs: one lane's blocks at one corner and one mismatch draw
 .include cells.spice
 .include kit_cells.spice
 
-* the lane as in spice/dhow_lane.spice, with an ammeter between the dac and the tia input
-vdd VDD 0 {vdd}
-vbench VBENCH 0 {vdd}
-ibias VDD ibias 20u
-rbias VDD ibias 10meg
-cpd iph 0 100f
-iph 0 iph dc 6u ac 1
-idummy 0 iref dc 0 ac 0
+.include benches/model_lane.spice
 
-xbias ibias vbn vbp vbd VDD 0 bias
-xcore iph iph iref iref voutp voutn vcm vcm vbn vbp VDD 0 core
-vdac_sense iph idac 0
-xdac idac code5 code4 code3 code2 code1 code0 half vbd VDD 0 dac
-xla voutp voutn vo1p vo1n vlap vlan VDD 0 la
-xclock_buffer clk 0 0 VDD VDD di_clk sky130_fd_sc_hd__buf_2
-xcomp vo1p vo1n di_clk cmp VDD 0 comp
-xdriver_p vlan 0 0 VDD VDD dout sky130_fd_sc_hd__inv_2
-xdriver_n vlap 0 0 VDD VDD doutb sky130_fd_sc_hd__inv_2
-
-* dac code and clock from the bench, through kit buffers
-vcode5 set5 0 0
-vcode4 set4 0 0
-vcode3 set3 0 0
-vcode2 set2 0 0
-vcode1 set1 0 0
-vcode0 set0 0 0
-vhalf seth 0 0
-xset5 set5 0 0 VBENCH VBENCH code5 sky130_fd_sc_hd__buf_1
-xset4 set4 0 0 VBENCH VBENCH code4 sky130_fd_sc_hd__buf_1
-xset3 set3 0 0 VBENCH VBENCH code3 sky130_fd_sc_hd__buf_1
-xset2 set2 0 0 VBENCH VBENCH code2 sky130_fd_sc_hd__buf_1
-xset1 set1 0 0 VBENCH VBENCH code1 sky130_fd_sc_hd__buf_1
-xset0 set0 0 0 VBENCH VBENCH code0 sky130_fd_sc_hd__buf_1
-xseth seth 0 0 VBENCH VBENCH half sky130_fd_sc_hd__buf_1
-* clock: a falling edge every 200 ns from 150 ns, used by the comparator's bisection alone
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 150n 200n)
-xclock clock_source 0 0 VBENCH VBENCH clk sky130_fd_sc_hd__buf_2
-
-* next-stage loads
-xload_cmp cmp 0 0 VBENCH VBENCH load_cmp sky130_fd_sc_hd__buf_1
-xload_p dout 0 0 VBENCH VBENCH load_p sky130_fd_sc_hd__inv_1
-xload_n doutb 0 0 VBENCH VBENCH load_n sky130_fd_sc_hd__inv_1
+* operating point of the same draw from benches/model_nodeset.sp, a start for every operating
+* point below
+.include nodeset.spice
 
 .control
-option noopiter
 set wr_singlescale
 set wr_vecnames
 
-* the search, the offset after it and the comparator's bisection are left out at a corner
-* without mismatch, where model/lane.py sets this to 0
+* the search, the offset after it and the comparator's bisection run in a mismatch sample alone;
+* model/lane.py sets this to 0 at a corner without one
 set offset_figures = 1
 
 * supply level for the code sources
@@ -164,37 +126,52 @@ repeat 3
 end
 set i_pa = $x_now
 
-* the first limiter stage: its gain from the photocurrent from two points 20 nA apart, then
-* Newton steps with that gain, which stay stable where secant steps would not
-set x_now = $i_pa
-set f_last = 0
-set gain_la1 = 0
-foreach step 0 1 2 3
-  alter iph dc = $x_now
+* the first limiter stage by false position (Illinois) within 1 uA of the post amplifier's
+* threshold, where it limits on both sides; then its gain from the photocurrent, 10 nA on
+let x_a = $i_pa - 1e-6
+let x_b = $i_pa + 1e-6
+set x_a = "$&x_a"
+set x_b = "$&x_b"
+alter iph dc = $x_a
+op
+let f_a = v(vo1p) - v(vo1n)
+set f_a = "$&f_a"
+alter iph dc = $x_b
+op
+let f_b = v(vo1p) - v(vo1n)
+set f_b = "$&f_b"
+repeat 5
+  let x_c = $x_b - $f_b*($x_b - $x_a)/($f_b - $f_a)
+  set x_c = "$&x_c"
+  alter iph dc = $x_c
   op
-  let f_now = v(vo1p) - v(vo1n)
-  if $step eq 0
-    let x_next = $x_now + 20e-9
+  let f_c = v(vo1p) - v(vo1n)
+  if f_c*$f_b lt 0
+    set x_a = $x_b
+    set f_a = $f_b
   else
-    if $step eq 1
-      let slope = (f_now - $f_last)/20e-9
-      set gain_la1 = "$&slope"
-    end
-    let x_next = $x_now - f_now/$gain_la1
+    let f_half = $f_a/2
+    set f_a = "$&f_half"
   end
-  set f_last = "$&f_now"
-  set x_now = "$&x_next"
+  set x_b = $x_c
+  set f_b = "$&f_c"
 end
-set i_la1 = $x_now
+set i_la1 = $x_b
+let x_d = $i_la1 + 10e-9
+set x_d = "$&x_d"
+alter iph dc = $x_d
+op
+let slope = (v(vo1p) - v(vo1n) - $f_b)/10e-9
+set gain_la1 = "$&slope"
 
-* the last stage by bisection, its gain is too high for Newton steps
+* the last stage by bisection, its gain is too high for false position
 let low = $i_la1 - 0.4e-6
 let high = $i_la1 + 0.4e-6
 set low = "$&low"
 set high = "$&high"
 set first_low = $low
 set first_high = $high
-repeat 10
+repeat 9
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alter iph dc = $middle
@@ -218,12 +195,9 @@ if $low gt $first_low
   end
 end
 
-* comparator: clocked bisection through the first stage at code 0, in one transient from the
-* first stage's threshold that is stopped before every step, so that each step starts from the
-* last solution. The steps are a few nA; the photocurrent changes 10 ns after each rising
-* clock edge, 140 ns before the falling one, and the decision is read 40 ns after that. The
-* comparator's offset is the first stage's output midway between the last step that it
-* decided high and the last that it decided low.
+* comparator: clocked bisection through the first stage at code 0, each decision a short
+* transient from an operating point, where the clock is high and the comparator in reset, to
+* its falling edge at 2 ns; the offset is the first stage's output where it trips
 if $offset_figures
   let low = $i_la1 - 8e-3/$gain_la1
   let high = $i_la1 + 8e-3/$gain_la1
@@ -231,50 +205,29 @@ if $offset_figures
   set high = "$&high"
   set first_low = $low
   set first_high = $high
-  alter iph dc = $i_la1
-  save v(vo1p) v(vo1n) v(cmp)
-  set t_stop = 10e-9
-  set vo1_high = 1
-  set vo1_low = -1
+  save v(cmp)
   repeat 5
     let middle = ($low + $high)/2
     set middle = "$&middle"
-    delete all
-    stop when time > $t_stop
-    if $t_stop eq 10e-9
-      tran 1n 1.2u 0 50n
-    else
-      resume
-    end
     alter iph dc = $middle
-    let t_next = $t_stop + 180e-9
-    set t_stop = "$&t_next"
-    delete all
-    stop when time > $t_stop
-    resume
+    tran 0.5n 5n
     let n = length(time)
-    let vo1 = v(vo1p)[n-1] - v(vo1n)[n-1]
     if v(cmp)[n-1] gt $level/2
       set high = $middle
-      set vo1_high = "$&vo1"
     else
       set low = $middle
-      set vo1_low = "$&vo1"
     end
-    let t_next = $t_stop + 20e-9
-    set t_stop = "$&t_next"
   end
-  delete all
-  let comp_offset_mv = 1e3*($vo1_low + $vo1_high)/2
-  if $vo1_high lt 0.5
-    if $vo1_low gt -0.5
+  let comp_offset_mv = 1e3*$gain_la1*(($low + $high)/2 - $i_la1)
+  if $low gt $first_low
+    if $high lt $first_high
       print comp_offset_mv
     end
   end
+  save all
 end
 
-* limited swings, 3 uA to either side, from operating points: in the transient the lane
-* would take microseconds to recover from them
+* limited swings, 3 uA to either side
 delete all
 foreach side 3e-6 -3e-6
   let drive = $i_la3 + $side

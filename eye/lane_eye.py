@@ -104,6 +104,13 @@ def measure(time, dout, doutb=None, start=3.7e-6, ui=2e-9, bits=254, threshold=N
     return count, int(np.count_nonzero(wrong)), float(eye_ui)
 
 
+def run_path(path):
+    """A relative path taken in $SIGNOFF_DIR when that is set."""
+    if "SIGNOFF_DIR" in os.environ and not os.path.isabs(path):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m eye.lane_eye",
@@ -120,12 +127,8 @@ def main(argv=None):
     if args.ui <= 0 or args.bits < 1 or args.latency_max < 0:
         parser.error("--ui and --bits must be positive and --latency-max not negative")
 
-    path = args.file
-    if "SIGNOFF_DIR" in os.environ and not os.path.isabs(path):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-
     try:
-        columns = read_wrdata(path)
+        columns = read_wrdata(run_path(args.file))
         bits, errors, eye_ui = measure(
             columns["time"], columns["v(dout)"], columns.get("v(doutb)"),
             args.start, args.ui, args.bits, args.threshold, args.latency_max,

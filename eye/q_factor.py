@@ -1,10 +1,9 @@
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from eye.lane_eye import EyeError
+from eye.lane_eye import EyeError, run_path
 
 HEADER_KEYS = ("ui_ps", "phases", "bits")
 LEVEL_MIN = 100
@@ -125,12 +124,8 @@ def main(argv=None):
     if args.skip < 0 or args.lag_max < 0:
         parser.error("--skip and --lag-max must not be negative")
 
-    path = args.file
-    if "SIGNOFF_DIR" in os.environ and not os.path.isabs(path):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-
     try:
-        bits, samples, _ = read_samples(path)
+        bits, samples, _ = read_samples(run_path(args.file))
         result = q_factor(bits, samples, args.lag_max, args.skip)
     except (EyeError, OSError) as error:
         print(f"q_factor: {error}", file=sys.stderr)

@@ -1,6 +1,4 @@
-import sys
-
-from model.lane import ModelError, bandwidth, bandwidth_error_pct, block_runs, figures, ngspice, prepared_deck, run_folder, show, simulate
+from model.lane import ModelError, bandwidth, bandwidth_error_pct, block_runs, command, figures, ngspice, prepared_deck, run_folder, show, simulate
 
 
 def main():
@@ -37,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ModelError as error:
-        print(f"model_check: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "model_check")

@@ -1,8 +1,6 @@
-import sys
-
 from eye.lane_eye import EyeError
 from eye.q_factor import q_factor, read_samples
-from model.lane import ModelError, block_runs, run_folder, seed, show, simulate
+from model.lane import ModelError, block_runs, command, run_folder, seed, show, simulate
 
 AVERAGE = 6e-6
 SWING = 1e-6
@@ -37,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ModelError, EyeError) as error:
-        print(f"eye_long: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "eye_long", (ModelError, EyeError))

@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -143,6 +144,30 @@ def prepared_deck(folder, bench):
     return name
 
 
+def nodesets(folder):
+    """Every node's voltage at the lane's first operating point, as .nodeset lines. The same header
+    gives the same seed, and so the same draw; an operating point of the lane from scratch takes
+    a few hundred iterations, from these a few dozen."""
+    deck = ROOT / "benches/model_nodeset.sp"
+    (folder / deck.name).write_text(deck.read_text())
+    ngspice(folder, deck.name, "model_nodeset.log")
+    lines = (folder / "nodeset.raw").read_text().splitlines()
+    try:
+        start = lines.index("Variables:") + 1
+        values = next(index for index, line in enumerate(lines) if line.startswith("Values:"))
+    except (ValueError, StopIteration):
+        raise ModelError("nodeset.raw holds no operating point") from None
+    names = [line.split()[1] for line in lines[start:values] if line.strip()]
+    numbers = " ".join(lines[values + 1:]).split()
+    voltages = [float(number) for number in numbers[1:]] if len(numbers) == len(names) + 1 else None
+    if voltages is None:
+        raise ModelError("nodeset.raw: values do not match the variables")
+    settings = [f"{name}={value:.9g}" for name, value in zip(names, voltages)
+                if name.startswith("v(") and "#" not in name]
+    text = "\n".join(".nodeset " + " ".join(settings[first:first + 6]) for first in range(0, len(settings), 6))
+    (folder / "nodeset.spice").write_text(text + "\n")
+
+
 def block_runs(folder, offset=None):
     """Printed figures and fitted model parameters of this corner and mismatch draw. Without
     offset, the search, the offset after it and the comparator's bisection are left out; by
@@ -150,6 +175,7 @@ def block_runs(folder, offset=None):
     a symmetric schematic, has no offset."""
     if offset is None:
         offset = bool(os.environ.get("SIGNOFF_SEED", "").strip())
+    nodesets(folder)
     deck = ROOT / "benches/model_blocks.sp"
     text = deck.read_text()
     if not offset:
@@ -330,6 +356,15 @@ def seed():
     """The run's mismatch seed from signoff, or 1 at a corner without samples."""
     value = os.environ.get("SIGNOFF_SEED", "")
     return int(value) if value.strip() else 1
+
+
+def command(main, name, errors=(ModelError,)):
+    """Run a bench command, turning its expected failures into a message and exit status 1."""
+    try:
+        main()
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def show(values):

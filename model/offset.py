@@ -1,6 +1,4 @@
-import sys
-
-from model.lane import ModelError, block_runs, run_folder, show, simulate
+from model.lane import ModelError, block_runs, command, run_folder, show, simulate
 
 AVERAGE = 6e-6
 
@@ -32,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ModelError as error:
-        print(f"offset: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "offset")

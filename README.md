@@ -37,6 +37,7 @@ dominates the damping (`doc/tia_sizing.md`).
 | `comp` | `xschem/comp.sch` | two RC sections a side, StrongARM deciding on the falling clock edge, SR latch |
 | `bias` | `xschem/bias.sch` | the bench's 20 uA in, filtered vbn, vbp and vbd out |
 | `offset_search` | `rtl/offset_search.sv` | the start-up search, run inside ngspice by `d_cosim` and Icarus (`spice/logic.spice`) |
+| `dhow_lane_model` | `model/dhow_lane_model.sv` | real-number model of the lane around the same `offset_search`, with input noise (`doc/model.md`) |
 | `dhow_lane` | `spice/dhow_lane.spice` | the analog lane, with kit standard cells as clock buffer and output drivers |
 | `dhow_lane_top` | `spice/dhow_lane_top.spice` | the lane with its logic |
 
@@ -157,6 +158,8 @@ means that every failing item is on the pending list, `signoff/pending`, which `
 | `make test` | the project's test command: the pytest tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make signoff` | `signoff run` on every configuration |
 | `make mc` | the offset, DAC and comparator benches over 30 fixed-seed mismatch samples at typical |
+| `make model-check` | the lane model's bandwidth and noise against the transistors' at every corner (`doc/model.md`) |
+| `make eye-long` | PRBS-15 at 1 uA peak-to-peak on the lane model with its noise, and Q, at every corner |
 | `make sizing` | the device bench and the TIA sizing script |
 | `make stimulus` | writes `tests/cases/lane_light.spice`, the generated light of the lane bench |
 | `make netlist` | writes the leaf netlists in `spice/` from the schematics in `xschem/` with xschem |
@@ -166,4 +169,5 @@ means that every failing item is on the pending list, `signoff/pending`, which `
 | `make layout-plot` | redraws `doc/core_layout.png` from the GDS |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. The Icarus plug-ins of
-ngspice, Verilator, xschem, the kit under `$PDK_ROOT` and `signoff` come with the machine.
+ngspice, Verilator, xschem, the kit under `$PDK_ROOT` and `signoff` come with the machine; a C++
+compiler for Verilator is installed if it is missing.

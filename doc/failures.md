@@ -193,3 +193,36 @@ The first full drawing of the core had 54 errors in Magic's full rules. Causes a
   generator draws gate pads only on the rows in use, and the wires overlap at their joints.
 All were found by Magic's DRC in the drawing script's own runs before the first signoff run, which
 passed DRC (Magic and KLayout) and LVS.
+
+## The comparator's offset in the lane
+
+Bisected in the lane through the first limiter stage, the comparator's offset had a sigma of
+2.74 mV over the 30 samples at tt, against 2 mV, where the comparator alone on its ramp had given
+1.91 mV. Each bench draws its own samples, and the figure had been taken from the one that
+happened to pass. Scratch runs of the comparator alone over one set of draws showed that its
+40 um input pair, not the latch, sets the offset. The pair is now 80 um and the latch nfets
+8 um, and the second filter resistor is shorter so that the larger gate keeps the filter's
+settling: 1.23 mV in the lane (`doc/attempts/comp_offset_sigma.md`).
+
+## Clocked decisions at reltol 1e-3
+
+The first clocked bisection of the comparator loosened reltol to 1e-3 for its short transients,
+to save time. Its sigma came out at 4.03 mV against 2.74 mV at 1e-4: a StrongARM deciding on a
+mV-level input integrates small currents, and the integration error decided some of the steps.
+The bench keeps the sign-off's 1e-4, and one sample gave the same offset at 1e-5 and with a 10 ps
+step cap.
+
+## Dc thresholds from a transient
+
+To save operating points, the block runs first found the path's thresholds as steps of one
+transient, stopped and resumed, with 60 to 150 ns for each step to settle. At ss_cold the first
+limiter stage was still recovering from the post amplifier's 1 uA step after 300 ns, a secant
+step took the wrong sign, and the run printed no threshold; in another sample switching the dac
+off inside the transient moved the thresholds by tens of nA for microseconds, because the dac's
+bias line settles that slowly after a switch. The thresholds, the dac's bit currents and the search
+now come from operating points. Only the comparator's bisection runs as a transient, from an
+operating point at the first stage's threshold, with steps of a few nA.
+
+A secant search for the first stage's threshold also jumped 41 nA away from a converged point,
+where two nearly equal points gave a poor slope. Newton steps with the gain from the first pair
+of points replaced it.

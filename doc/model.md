@@ -47,19 +47,26 @@ tt; the model leaves it out, because a record of a few microseconds cannot show 
 
 Every command bench that uses the model first runs `benches/model_blocks.sp` in its own run
 folder, on the header and cells that signoff gives it for the corner and mismatch sample, with the
-extracted core. One ngspice process holds one draw, and in it:
+extracted core. One ngspice process holds one draw. An operating point of the lane from scratch
+takes 150 to 400 iterations, so `benches/model_nodeset.sp` first finds one operating point on the
+same header, and so the same draw, and its node voltages become `.nodeset` lines for the block
+runs, whose operating points then take a few dozen. In the block runs:
 
 | Run | Gives |
 |---|---|
 | ac at code 24 and a 6 uA average | the TIA's response (R_F at 1 MHz, then the second-order section closest to it from 10 MHz to its -6 dB point), the post amplifier's gain and -3 dB pole, the reference node's share of the main output |
 | ac from the dummy's input | the reference filter's corner |
 | `.noise` at that point | the input-referred noise density and `in_rms_na` |
-| eight operating points | the DAC's bit and half-cell currents into the TIA input (an ammeter between the DAC and the input) |
-| operating points at code 0 | the balance of the post amplifier, the first and the last limiter stage, by secant steps and bisection; the last is `offset_before_ua` |
-| ac about that balance | each limiter stage's gain and pole, the comparator filter's two poles |
+| eight operating points at a 6 uA average | the DAC's bit and half-cell currents into the TIA input, through an ammeter between the DAC and the input |
+| six operating points (mismatch samples) | the search at dc, deciding on the first limiter stage (`code_dc`) |
+| operating points at code 0 | the balance of the post amplifier (secant steps), of the first limiter stage (false position within 1 uA), and of the last stage (bisection, `offset_before_ua`) |
+| five short transients (mismatch samples) | a clocked bisection of the lane's own comparator through the first stage, each decision from an operating point with the comparator in reset to its falling clock edge; the offset is the first stage's output where it trips (`comp_offset_mv`) |
 | two operating points 3 uA to either side | each stage's limited swing |
-| nine short transients | a clocked bisection of the lane's own comparator through the first stage: one decision a step on the falling clock edge, the comparator's offset being the first stage's output where it trips (`comp_offset_mv`) |
-| operating points | the search at dc on the first stage and the threshold left at dout, as before (`code_dc`, `offset_after_dc_ua`) |
+| six operating points (mismatch samples) | dout's threshold at the search's code with the half cell on (`offset_after_dc_ua`) |
+| ac about the last stage's balance | each limiter stage's gain and pole, the comparator filter's two poles |
+
+At a corner without a mismatch draw the comparator, a symmetric schematic, has no offset, and the
+rows marked for mismatch samples are left out.
 
 `model/lane.py` fits the parameters, writes them with the bench's settings into
 `lane_bench.svh` in the run folder, and runs `model/dhow_lane_bench.sv` in Icarus or Verilator.
@@ -79,6 +86,21 @@ Q = |mean_one - mean_zero| / (sigma_one + sigma_zero) over lag and phase, skippi
 bits. Q is taken at the post amplifier's output because the limiter after it is no longer linear.
 `cpu_s_per_bit` is the CPU time of the Verilator run alone (its build takes about 20 s more)
 over the bits it simulates, the training included.
+
+## What the model leaves out
+
+- The dac's bit currents are its dc values. After a bit switches, the dac's bias line takes
+  microseconds to settle: in a scratch transient of `benches/model_blocks.sp` at tt, bit 5
+  switched on at a 6 uA average carries 9.60 uA 30 ns after it switches on, 8.07 uA after
+  100 ns and 7.65 uA after 400 ns, against 8.03 uA at dc. The transistor lane bench has this;
+  the model does not.
+- Flicker noise below 10 MHz (about 8 % of the integrated power at tt).
+- The comparator's kickback under continuous clocking. The bisection decides out of reset; in a
+  scratch run of one sample at ss_cold, the comparator's filtered input moved by about 0.9 mV
+  between clocking at 5 and at 20 MHz.
+- Supply and bias noise, and the start-up: the model starts settled, with its reference at the
+  dummy's dc level.
+- The limiter's common mode, and any conversion of it to a difference.
 
 ## Agreement with the transistors
 
