@@ -50,12 +50,15 @@ wrdata ac_reference.txt dummy_re dummy_im ref_re ref_im
 alter idummy ac = 0
 alter iph ac = 1
 
-* output noise over the midband transimpedance, default solver
-noise v(voutp, voutn) iph dec 20 1k 1g
-let in_rms_na = 1e9*onoise_total/$zt_mid
-print in_rms_na
-setplot previous
-wrdata noise_output.txt onoise_spectrum
+* output noise over the midband transimpedance, default solver; the model's search in a
+* mismatch sample runs without noise, so it is left out there
+if $offset_figures eq 0
+  noise v(voutp, voutn) iph dec 20 1k 1g
+  let in_rms_na = 1e9*onoise_total/$zt_mid
+  print in_rms_na
+  setplot previous
+  wrdata noise_output.txt onoise_spectrum
+end
 
 * dac bit currents into the tia input at a 6 uA average, against the zero code
 alter vcode4 dc = 0

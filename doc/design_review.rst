@@ -34,16 +34,20 @@ First review
      - Two RC sections a side in ``comp`` (60 kOhm with 0.4 pF, then 180 kOhm). Ripple below 1 mV
        and settling in 150 ns cannot both be had. The filter settles within the 8 clocks of the
        wait (324 ns at tt), and the ripple is 3.1 mV peak-to-peak, about 0.03 uA at the input.
-     - ``comp_check`` (ripple and settling from a rail); the lane rows. The model test of the
-       search over 2 to 14 uA comes with the model.
+     - ``comp_check`` (ripple and settling from a rail); the lane rows. The lane model carries
+       the same two sections (``doc/model.md``); its test of the search over the DAC's range
+       comes with the logic bench.
    * - DR3
      - A StrongARM has no DC transfer, so DC runs leave its offset out, and a compact pair refers
        0.1 to 0.25 uA to the input.
      - Blocks the offset row
      - Input pair sized for an offset sigma of 2 mV or less, 0.15 uA of the budget for comparator
        and sense path, half-LSB cell switched on by done.
-     - Row ``comp_offset_sigma`` (2 mV over 30 samples at tt); the offset row. The clocked
-       bisection inside the offset bench comes with the model.
+     - Row ``comp_offset_sigma`` (2 mV over 30 samples at tt), from a clocked bisection of the
+       lane's own comparator in each sample of the offset bench; the offset row, which holds
+       the model's search with that offset. Bisected in the lane the first design gave 2.74 mV;
+       the input pair is now 80 um and gave 1.32 mV in the clean-clone run of ``.ci/run`` on
+       commit d050504 (``doc/attempts/comp_offset_sigma.md``).
    * - DR4
      - About 200 fF at the input (Miller share of C_gd, DAC cells) with R_F of 25 kOhm leaves
        230 to 250 MHz at ss_hot, and a TIA biased through R_D alone loses 25 % of its current.
@@ -79,7 +83,9 @@ First review
      - Comparator transients for 150 offset samples bring CI near its 30 minute aim.
      - Margin on CI time
      - The comparator bisection runs as short transients in one ngspice process a sample.
-     - Bench times recorded by ``signoff run``; the offset bench is a first cut of DC runs.
+     - Bench times from the clean-clone run of ``.ci/run`` on commit d050504 in
+       ``doc/ci_time.md``: the offset bench, with the comparator's bisection and the model's
+       search, took 27.9 s a run on average.
 
 Second review
 -------------
@@ -107,8 +113,10 @@ Second review
        mode).
      - Hides failures
      - Every such figure is printed as a magnitude, taken before the worst sample is chosen.
-     - ``dc`` prints ``la_cm_mv`` as a magnitude; the offset and model figures come with the model
-       and its own tests.
+     - ``dc`` prints ``la_cm_mv`` as a magnitude; the offset bench prints each offset as a
+       magnitude, and ``model_check`` its ``bw_error_pct`` and ``noise_error_pct``, with a test
+       in which a negative bandwidth error reads larger than a smaller positive one
+       (``tests/test_model.py``).
 
 Review of the plan for corners, layout, model and logic
 -------------------------------------------------------
@@ -137,8 +145,9 @@ against the specification. Each case below was worked through from the design's 
        ``comp_timing``. The crossing that broke a row is kept in a configuration of its own with
        that row alone. The flow runs on two cores and the faults aim at short benches when they
        come.
-     - The clean-clone run of ``.ci/run`` on commit 19a8c68: 11 min 18 s on 8 cores, the lane
-       at most 6.3 minutes a corner, bench times in ``doc/ci_time.md``.
+     - The clean-clone run of ``.ci/run`` on commit d050504: 17 min 52 s on 8 cores, the lane at
+       most 10 minutes a corner on the extracted core, about 130 CPU minutes in all; the
+       comparator's 30 samples are the offset bench's own (``doc/ci_time.md``).
    * - DR10
      - Averages that sit on DAC steps make every trial a tie, so the logic bench cannot tell a
        search that never tries the LSB from a correct one.
@@ -157,8 +166,10 @@ against the specification. Each case below was worked through from the design's 
        alike), caught by ``la_cm`` at every corner (58.7 to 384 mV against 50), and a layout
        fault that LVS passes (outp taken out beside the main TIA's input, 0.57 fF to iin),
        caught by ``tia_damping`` (0.632 against 0.65), both in the clean-clone run of
-       ``.ci/run`` on commit 2e2dc77. The DAC fault comes with the model and the logic fault with
-       the logic bench. The issue's own example of a layout fault, R_F at twice its length, is
+       ``.ci/run`` on commit 2e2dc77. A second circuit fault exchanges the switches of DAC bits 1
+       and 0: ``dac_weight_error`` reads 1.0 LSB against 0.5 at every corner, and the model's
+       code and offset move with it (``doc/model.md``). The logic fault comes with the logic
+       bench. The issue's own example of a layout fault, R_F at twice its length, is
        caught by LVS here, which compares resistor lengths (``doc/failures.md``).
    * - DR12
      - Each block's current was unseen by any row. A review run at tt gave 0.51 mA for each TIA,

@@ -182,9 +182,11 @@ def block_runs(folder, offset=None):
         text = text.replace("set offset_figures = 1", "set offset_figures = 0")
     (folder / deck.name).write_text(text)
     printed = figures(ngspice(folder, deck.name, "model_blocks.log"))
-    needed = ["in_rms_na", "path_pa_ua", "path_la1_ua", "path_la3_ua", "offset_before_ua"]
+    needed = ["path_pa_ua", "path_la1_ua", "path_la3_ua", "offset_before_ua"]
     if offset:
         needed += ["comp_offset_mv", "code_dc", "offset_after_dc_ua"]
+    else:
+        needed += ["in_rms_na"]
     needed += [f"dac_bit{bit}_ua" for bit in range(6)] + ["dac_half_ua"]
     needed += [f"swing_{side}_la{stage}" for side in ("high", "low") for stage in (1, 2, 3)]
     missing = [name for name in needed if name not in printed]
@@ -261,7 +263,11 @@ def fit(folder, printed):
         parameters[f"I_BIT{bit}"] = 1e-6 * printed[f"dac_bit{bit}_ua"]
     parameters["I_HALF"] = 1e-6 * printed["dac_half_ua"]
 
-    # input noise: onoise over the transimpedance, white plus f^2 fitted from 10 MHz to 1 GHz
+    # input noise: onoise over the transimpedance, white plus f^2 fitted from 10 MHz to 1 GHz;
+    # a mismatch sample's block runs leave it out, and its model runs without noise
+    if not (folder / "noise_output.txt").exists():
+        parameters["S_WHITE"] = parameters["S_SLOPE"] = 0.0
+        return parameters
     noise = columns(folder / "noise_output.txt")
     transfer = np.abs(np.interp(noise["frequency"], path["frequency"], np.abs(post)))
     density = (noise["onoise_spectrum"] / transfer) ** 2

@@ -9,7 +9,7 @@ def main():
 
     # the model's search on 1010 at 1 and 11 uA, then dout's threshold on a slow ramp; noise is
     # left out, as in the transistors' runs
-    settings = {"MODE": "search", "DT_BENCH_NS": 0.05, "AVERAGE": AVERAGE, "SWING": 10e-6,
+    settings = {"MODE": "search", "DT_BENCH_NS": 0.1, "AVERAGE": AVERAGE, "SWING": 10e-6,
                 "RAMP_SPAN_A": 2e-6, "RAMP_NS": 1000.0}
     result, _ = simulate(folder, parameters, settings, noise=False, log="model_search.log")
     if "threshold_model_a" not in result or "code_model" not in result:

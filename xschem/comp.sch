@@ -7,7 +7,7 @@ E {}
 T {comp, StrongARM offset comparator for the start-up search, deciding on the falling clk edge
 1.62 to 1.98 V, no static current
 two RC sections a side average the first limiter stage's outputs, an SR latch holds the decision
-offset sigma 1.2 mV over 30 samples at tt, bisected in the lane, 2 mV at most
+offset sigma 1.3 mV over 30 samples at tt, bisected in the lane, 2 mV at most
 the filter settles by 324 ns at every corner, within the search's 375 ns, with at most 12.8 mV of ripple
 matched: the two filter sides, the input pair, the latch, the reset switches and the buffers
 sensitive nodes: vfilt2_p, vfilt2_n, vdrain_p and vdrain_n, keep both sides alike} -800 -640 0 0 0.3 0.3 {}

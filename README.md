@@ -71,17 +71,18 @@ symbols' 0.29/W would about double the source and drain resistance and move the 
 
 All figures below come from one run of `.ci/run` (`make test`: `make gds`, then `signoff run` on
 `signoff/core.toml`, `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`) on a clean
-clone of commit 2e2dc77 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
+clone of commit d050504 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
 corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
 -40 C) and ff_hot (1.98 V, 85 C), with passives following the process. The run ended in
 `SIGNOFF PASS` for the core and the crossings and `SIGNOFF OPEN` for the lane, with exit 0, after
-16 min 14 s on 8 cores (`doc/ci_time.md`). The worst corner is given.
+17 min 52 s on 8 cores (`doc/ci_time.md`). The worst corner is given.
 
 Source: **extracted** means that the bench simulates the extraction of the drawn core
 (`doc/layout.md`: capacitance only), with the limiter, DAC, comparator and bias still schematics
 with estimated wire loads; **schematic** means a bench without the core, or, for the block
-currents, one that opens the core up into its schematic cells (`benches/current.sp`). No figure
-comes from the model, which is not built yet.
+currents, one that opens the core up into its schematic cells (`benches/current.sp`); **model**
+means the lane model (`doc/model.md`), its parameters taken in the same run and corner from block
+runs on the extracted core.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -93,9 +94,12 @@ comes from the model, which is not built yet.
 | Core DRC (Magic and KLayout), LVS | zero errors, match | zero errors, match | | drawn core |
 | Lane: PRBS-7 bits compared after calibration | at least 254 | 254 | every corner | extracted |
 | Lane: bit errors | 0 | 0 | every corner | extracted |
-| Lane: horizontal eye | at least 0.6 UI | 0.933 UI (0.961 at tt) | ss_hot | extracted |
-| Power while receiving | at most 10 mW at tt | 3.66 mW | tt | extracted |
-| Offset after calibration, 30 samples a corner | at most 0.6 uA | 0.219 uA, first cut (see below) | ss_cold | extracted |
+| Lane: horizontal eye | at least 0.6 UI | 0.933 UI (0.962 at tt) | ss_hot | extracted |
+| Power while receiving | at most 10 mW at tt | 3.67 mW | tt | extracted |
+| Offset after calibration, 30 samples a corner, the larger of the dc search and the model | at most 0.6 uA | 0.388 uA (model) | ss_cold | model and extracted |
+| Model bandwidth against the transistors', error | at most 10 % | 1.83 % | ff_cold | model and extracted |
+| Model input noise against the transistors' `.noise`, error | at most 10 % | 2.96 % | ff_hot | model and extracted |
+| Q at 1 uA peak-to-peak, PRBS-15 (stretch) | at least 7 | 9.47 (12.9 at ss_cold) | ff_hot | model |
 | Start-up after a supply ramp | at most 5 us | 0.568 us | ss_hot | extracted |
 | PA output common mode against the limiter's switching point | at most 50 mV | 3.8 mV | ss_cold | extracted |
 | PA common-mode loop phase margin | at least 45 deg | 52.0 deg | ff_cold | extracted |
@@ -103,31 +107,41 @@ comes from the model, which is not built yet.
 | Comparator settling at that crossing and at ss, -40 C, 1.98 V, high R and C | at most 375 ns | 324 ns | both | schematic |
 | TIA damping at tt, main and dummy | 0.65 to 0.85 | 0.717 and 0.712 | tt | extracted |
 | Comparator filter settled before the search samples | at most 375 ns | 324 ns | ss_hot, ss_cold | schematic |
-| Comparator offset sigma, 30 samples at tt | at most 2 mV | 1.91 mV | tt | schematic |
+| Comparator offset sigma in the lane, 30 samples at tt | at most 2 mV | 1.32 mV | tt | extracted |
+| DAC bit currents against their binary weights | at most 0.5 LSB | 0.0019 LSB | ss_cold | schematic |
 | Supply current, main and dummy TIA, at tt | at most 0.7 mA each | 0.501 mA | tt | schematic |
 | Supply current, post amplifier, at tt | at most 0.5 mA | 0.327 mA | tt | schematic |
 | Supply current, limiter, at tt | at most 0.8 mA | 0.589 mA | tt | schematic |
 | done high at the switch to PRBS-7 | 1 | 1 | every corner | extracted |
-| Planted faults: the common-mode mirror's diode on the output side, outp beside the TIA's input | caught | both caught, by `la_cm` and `tia_damping` | | drawn core |
-| Model bandwidth against the transistors | at most 10 % | not built | | |
+| Planted faults: the common-mode mirror's diode on the output side, outp beside the TIA's input, DAC bits 1 and 0 exchanged | caught | all three caught, by `la_cm`, `tia_damping` and `dac_weight_error` | | drawn core, schematic |
 | Logic bench, reset test, flow slack and violations | | not built | | |
-| Q at 1 uA peak-to-peak (stretch) | at least 7 | not built | | |
 
-The offset figure is a first cut. The offset bench runs the successive-approximation decisions at
-DC on the transistors, on the first limiter stage, and measures the threshold left at dout with
-the half-LSB cell on. It leaves out the comparator's own offset, which the clocked bisection and
-the model will add, so the row is met but listed as open work in `signoff/pending`. Before trim
-the offset reaches 1.49 uA (ff_hot).
+The offset bench runs, in one ngspice process a mismatch sample, the search at dc on the
+transistors (deciding on the first limiter stage, then the threshold left at dout with the
+half-LSB cell on), a clocked bisection of the lane's own comparator, the DAC's bit currents and
+the path's thresholds, and then the model's search on a 1010 light with those figures. The row
+judges the larger of the two offsets: 0.342 uA (dc search) and 0.388 uA (model) at worst. Before
+trim the offset reaches 1.82 uA (ff_hot). These samples differ from those of the first cut on
+commit 2e2dc77 (0.219 uA after, 1.49 uA before), because the bench's circuit is now built from
+the blocks and its devices take their draws in another order.
 
-Per corner, from the same run (all from the extracted core):
+Per corner, from the same run (transistor figures from the extracted core, Q on the model):
 
-| Corner | Transimpedance | Bandwidth | Noise | TIA PM | Damping, main | CM PM | Eye | Power | Code |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 104.6 dBOhm | 459 MHz | 42.7 nA | 69.0 deg | 0.717 | 65.5 deg | 0.961 UI | 3.66 mW | 23 |
-| ss_hot | 104.5 dBOhm | 419 MHz | 42.2 nA | 67.0 deg | 0.673 | 83.0 deg | 0.933 UI | 2.63 mW | 24 |
-| ss_cold | 106.2 dBOhm | 461 MHz | 37.6 nA | 66.2 deg | 0.673 | 77.9 deg | 0.943 UI | 2.49 mW | 25 |
-| ff_cold | 104.6 dBOhm | 525 MHz | 43.6 nA | 70.1 deg | 0.744 | 52.0 deg | 0.956 UI | 5.13 mW | 23 |
-| ff_hot | 103.1 dBOhm | 488 MHz | 49.1 nA | 70.5 deg | 0.738 | 64.6 deg | 0.939 UI | 5.18 mW | 23 |
+| Corner | Transimpedance | Bandwidth | Model bandwidth | Noise | Model noise | TIA PM | Damping, main | CM PM | Eye | Power | Code | Q |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 104.6 dBOhm | 459 MHz | 454 MHz | 42.7 nA | 43.0 nA | 69.0 deg | 0.717 | 65.5 deg | 0.962 UI | 3.67 mW | 23 | 11.2 |
+| ss_hot | 104.5 dBOhm | 419 MHz | 417 MHz | 42.2 nA | 42.4 nA | 67.0 deg | 0.673 | 83.0 deg | 0.933 UI | 2.64 mW | 24 | 11.5 |
+| ss_cold | 106.2 dBOhm | 461 MHz | 457 MHz | 37.6 nA | 37.2 nA | 66.2 deg | 0.673 | 77.9 deg | 0.941 UI | 2.49 mW | 25 | 12.9 |
+| ff_cold | 104.6 dBOhm | 525 MHz | 515 MHz | 43.6 nA | 44.2 nA | 70.1 deg | 0.744 | 52.0 deg | 0.958 UI | 5.14 mW | 23 | 10.6 |
+| ff_hot | 103.1 dBOhm | 488 MHz | 482 MHz | 49.1 nA | 50.5 nA | 70.5 deg | 0.738 | 64.6 deg | 0.959 UI | 5.18 mW | 22 | 9.47 |
+
+The noise columns differ in what they compare: the transistors' figure is the `noise` bench's,
+and the model's is set against the `.noise` run of its own block runs, which builds the lane from
+its blocks with an ammeter at the DAC and reads 0.04 nA lower at most.
+
+The model simulates PRBS-15 in 0.10 to 0.15 ms of CPU a bit in Verilator (its build takes about
+20 s more); the transistor lane took 548 s on average for its 4.45 us, 0.25 s a bit time, in the
+same run: about 2000 times more.
 
 On the schematic with estimated wire loads (the run on commit 19a8c68, before the core was drawn)
 the bandwidth was 554 MHz at tt and 509 MHz at ss_hot, the noise 48.0 nA at tt, and the
@@ -135,14 +149,14 @@ common-mode margin 60.5 deg at ff_cold: the drawn wires load the TIA outputs and
 more than the estimates did (`doc/layout.md`).
 
 The damping row holds tt alone; at the other corners the phase-margin row holds the loop. The
-lane's final code for the 6 uA average is 23 to 25 over the corners, against 24 at nominal.
+lane's final code for the 6 uA average is 22 to 25 over the corners, against 24 at nominal.
 
 The four crossings of the ranges (fast transistors hot at 1.62 V, slow transistors with low
 passives, fast transistors with high passives, slow and cold at 1.98 V) meet every row that their
 short benches feed, in one run of `make crossings` on commit 2e2dc77 on the extracted core
-(`doc/crossings.md`). The worst figures there are 101.7 dBOhm, 413 MHz, 49.2 nA, 65.5 deg of TIA
-margin, 52.5 deg of common-mode margin, 4.7 mV of common-mode error, 0.520 us of start-up and
-324 ns of comparator settling.
+(`doc/crossings.md`), before the comparator's input pair was enlarged. The worst figures there are
+101.7 dBOhm, 413 MHz, 49.2 nA, 65.5 deg of TIA margin, 52.5 deg of common-mode margin, 4.7 mV of
+common-mode error, 0.520 us of start-up and 324 ns of comparator settling.
 
 ## Use
 

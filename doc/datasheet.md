@@ -19,7 +19,7 @@ Chapter II, section 2.2, and why.
 | Post amplifier | PA2 with its tail trimmed by the offset loop | lvt pair at one V_GS below the TIA output, loads sized for the limiter's switching point, common-mode loop to a replica inverter | the TIA output sits at only 0.78 to 0.86 V, and the inverter limiter rejects no common mode |
 | Limiter | single-ended LA1 to LA3 | three pseudo-differential inverter stages with diode and cross-coupled loads, 0.59 mA in all at tt | a differential path keeps the comparator's sense on duty cycle, and the loads set each stage's common mode |
 | Offset cancellation | digital integrator with a 5-bit resistor DAC, running continuously | successive-approximation search at start-up over a 6-bit current DAC at the TIA input, then held | the lane is DC coupled and the average photocurrent is fixed by the line code, so one search suffices and no loop acts during data |
-| Comparator | StrongARM against a common-mode level | StrongARM between the filtered outputs of the first limiter stage, deciding on the falling clock edge, with an 80 um lvt input pair | the filtered difference carries the duty cycle even when that stage limits, and the pair sets the offset (1.2 mV sigma in the lane) |
+| Comparator | StrongARM against a common-mode level | StrongARM between the filtered outputs of the first limiter stage, deciding on the falling clock edge, with an 80 um lvt input pair | the filtered difference carries the duty cycle even when that stage limits, and the pair sets the offset (1.3 mV sigma in the lane) |
 | Core layout | not described for this part | main TIA, PA and dummy TIA drawn by one Magic script, the dummy the main's mirror image about the PA's axis, the PA pair common-centroid with end dummies (`doc/layout.md`) | the dummy must see the main TIA's surroundings for its output to stay the main's zero-signal level |
 
 ## Operating rules

@@ -56,7 +56,7 @@ runs, whose operating points then take a few dozen. In the block runs:
 |---|---|
 | ac at code 24 and a 6 uA average | the TIA's response (R_F at 1 MHz, then the second-order section closest to it from 10 MHz to its -6 dB point), the post amplifier's gain and -3 dB pole, the reference node's share of the main output |
 | ac from the dummy's input | the reference filter's corner |
-| `.noise` at that point | the input-referred noise density and `in_rms_na` |
+| `.noise` at that point (corners without mismatch) | the input-referred noise density and `in_rms_na`; the model's search in a mismatch sample runs without noise |
 | eight operating points at a 6 uA average | the DAC's bit and half-cell currents into the TIA input, through an ammeter between the DAC and the input |
 | six operating points (mismatch samples) | the search at dc, deciding on the first limiter stage (`code_dc`) |
 | operating points at code 0 | the balance of the post amplifier (secant steps), of the first limiter stage (false position within 1 uA), and of the last stage (bisection, `offset_before_ua`) |
@@ -77,7 +77,7 @@ Nothing is kept between benches or runs.
 | Bench | Command | What the model does | Figures |
 |---|---|---|---|
 | `model_check` | `python3 -m model.check` | a 0.1 uA step at the balance point (10 ps steps) and 2 us of noise alone (20 ps steps), in Icarus; it also runs `benches/ac.sp` itself | `bw_error_pct` (magnitude, before any worst corner is chosen), `noise_error_pct` |
-| `offset` | `python3 -m model.offset` | the search on 1010 at 1 and 11 uA without noise (50 ps steps), then dout's threshold on a ramp of 2 uA in 1 us, in Icarus | `offset_after_model_ua`; `offset_after_ua` is the larger of it and `offset_after_dc_ua` |
+| `offset` | `python3 -m model.offset` | the search on 1010 at 1 and 11 uA without noise (100 ps steps), then dout's threshold on a ramp of 2 uA in 1 us, in Icarus | `offset_after_model_ua`; `offset_after_ua` is the larger of it and `offset_after_dc_ua` |
 | `eye_long` | `python3 -m model.eye_long` | the search and then PRBS-15 (x^15 + x^14 + 1) at 1 uA peak-to-peak about 6 uA, with noise, 20 ps steps, in Verilator | `q` and its levels, `cpu_s_per_bit` |
 
 The eye file holds the post amplifier's output at 20 phases of every bit. `eye/q_factor.py`
@@ -104,7 +104,31 @@ over the bits it simulates, the training included.
 
 ## Agreement with the transistors
 
-Figures from the clean-clone run named in the README's results.
+From the clean-clone run of `.ci/run` on commit d050504. The transistors' bandwidth is the `ac`
+bench's, run by `model_check` itself; the noise is the `.noise` run of the block runs.
 
-| Corner | Bandwidth, transistors | Bandwidth, model | Error | Noise, `.noise` | Noise, model | Error | Q | Code |
-|---|---|---|---|---|---|---|---|---|
+| Corner | Bandwidth, transistors | Bandwidth, model | Error | Noise, `.noise` | Noise, model | Error | Q | Code | CPU a bit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 459.4 MHz | 453.9 MHz | 1.21 % | 42.66 nA | 43.02 nA | 0.84 % | 11.19 | 23 | 0.13 ms |
+| ss_hot | 418.7 MHz | 417.3 MHz | 0.33 % | 42.20 nA | 42.41 nA | 0.52 % | 11.49 | 24 | 0.10 ms |
+| ss_cold | 461.0 MHz | 457.4 MHz | 0.78 % | 37.53 nA | 37.17 nA | 0.96 % | 12.94 | 25 | 0.15 ms |
+| ff_cold | 524.7 MHz | 515.1 MHz | 1.83 % | 43.56 nA | 44.23 nA | 1.53 % | 10.56 | 23 | 0.10 ms |
+| ff_hot | 487.7 MHz | 481.9 MHz | 1.19 % | 49.01 nA | 50.46 nA | 2.96 % | 9.47 | 22 | 0.12 ms |
+
+The code is the model's after its search on 1010 at 1 uA peak-to-peak about 6 uA, with noise.
+At 1 uA peak-to-peak the eye's levels are about 160 mV apart at the post amplifier's output, with
+a sigma of 7.1 to 7.6 mV each.
+
+In the offset bench's 150 samples the model's offset after calibration reaches 0.388 uA at
+ss_cold, against 0.284 uA for the search at dc on the transistors in the same samples. At the
+other corners the worst figures of the two lie within 0.01 uA of each other.
+
+## The DAC fault
+
+The planted DAC fault (`tests/faults/dac_bits_1_0_swapped.patch`: the switches of bits 1 and 0
+exchanged) fails `dac_weight_error` at every corner (1.0 LSB against 0.5). It also moves the
+model: with the patch applied in a scratch clone of commit 76107fc, `signoff sim` of the offset
+bench at tt gave the same bit currents exchanged, and over the 30 samples the model's code moved
+in samples whose search ended with exactly one of the two bits set, its offset with it, for
+example from 0.037 to 0.287 uA (sample 1) and from 0.143 to 0.398 uA (sample 8). Where the code
+holds both bits or neither, the sum is the same and nothing moves.

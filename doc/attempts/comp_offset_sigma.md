@@ -35,8 +35,15 @@ same draws.
 
 The input pair, not the latch, sets the offset; the larger kickback capacitors add their own
 mismatch. Variant F went into the design, with r2 shortened further to 160 um (76 kOhm) after
-the larger gate had taken the filter's settling at ss_hot from 324 to 374 ns against 375. In the
-lane the sigma is then 1.23 mV over the 30 samples at tt (`signoff sim` of the offset bench on
-the tree before that last r2 change; r2 carries no dc current and does not enter the offset), and
-the row is met. The settling is back at 324 ns at ss_hot and ss_cold, with up to 12.8 mV of
-ripple at ff_cold against 10.7 mV before.
+the larger gate had taken the filter's settling at ss_hot from 324 to 374 ns against 375. The
+settling is back at 324 ns at ss_hot and ss_cold, with up to 12.8 mV of ripple at ff_cold against
+10.7 mV before.
+
+## Result
+
+In the lane the sigma is 1.32 mV over the 30 samples at tt in the clean-clone run of `.ci/run`
+on commit d050504, and the row is met. There each decision is a short transient out of reset;
+the bisection that first measured 2.74 mV clocked the comparator continuously. Under continuous
+clocking the comparator's kickback moves its filtered input by up to about 1 mV in a sample, by
+an amount that depends on the clock rate, and a bisection at the lane's 20 MHz would cost about
+40 s of CPU a sample; `doc/model.md` lists this among what the model leaves out.
