@@ -47,7 +47,7 @@ First review
        lane's own comparator in each sample of the offset bench; the offset row, which holds
        the model's search with that offset. Bisected in the lane the first design gave 2.74 mV;
        the input pair is now 80 um and gave 1.32 mV in the clean-clone run of ``.ci/run`` on
-       commit d050504 (``doc/attempts/comp_offset_sigma.md``).
+       commit f117fc5 (``doc/attempts/comp_offset_sigma.md``).
    * - DR4
      - About 200 fF at the input (Miller share of C_gd, DAC cells) with R_F of 25 kOhm leaves
        230 to 250 MHz at ss_hot, and a TIA biased through R_D alone loses 25 % of its current.
@@ -83,9 +83,9 @@ First review
      - Comparator transients for 150 offset samples bring CI near its 30 minute aim.
      - Margin on CI time
      - The comparator bisection runs as short transients in one ngspice process a sample.
-     - Bench times from the clean-clone run of ``.ci/run`` on commit d050504 in
+     - Bench times from the clean-clone run of ``.ci/run`` on commit f117fc5 in
        ``doc/ci_time.md``: the offset bench, with the comparator's bisection and the model's
-       search, took 27.9 s a run on average.
+       search, took 24.8 s a run on average.
 
 Second review
 -------------
@@ -145,8 +145,8 @@ against the specification. Each case below was worked through from the design's 
        ``comp_timing``. The crossing that broke a row is kept in a configuration of its own with
        that row alone. The flow runs on two cores and the faults aim at short benches when they
        come.
-     - The clean-clone run of ``.ci/run`` on commit d050504: 17 min 52 s on 8 cores, the lane at
-       most 10 minutes a corner on the extracted core, about 130 CPU minutes in all; the
+     - The clean-clone run of ``.ci/run`` on commit f117fc5: 16 min 46 s on 8 cores, the lane at
+       most 9.6 minutes a corner on the extracted core, about 120 CPU minutes in all; the
        comparator's 30 samples are the offset bench's own (``doc/ci_time.md``).
    * - DR10
      - Averages that sit on DAC steps make every trial a tie, so the logic bench cannot tell a

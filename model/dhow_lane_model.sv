@@ -2,7 +2,9 @@
 `default_nettype none
 
 // Real-number model of one receive lane. Currents in A, voltages in V, times in s; the
-// simulator's time unit is ns. Signals below the limiter are differential.
+// simulator's time unit is ns. From the post amplifier on, signals are the differential ones.
+// ngspice's devices are silent in a transient, so the input noise here is an estimate from the
+// lane's .noise result, fitted by model/lane.py.
 module dhow_lane_model #(
     parameter real DT_NS = 0.01,
 

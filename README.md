@@ -71,11 +71,11 @@ symbols' 0.29/W would about double the source and drain resistance and move the 
 
 All figures below come from one run of `.ci/run` (`make test`: `make gds`, then `signoff run` on
 `signoff/core.toml`, `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`) on a clean
-clone of commit d050504 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
+clone of commit f117fc5 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
 corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
 -40 C) and ff_hot (1.98 V, 85 C), with passives following the process. The run ended in
 `SIGNOFF PASS` for the core and the crossings and `SIGNOFF OPEN` for the lane, with exit 0, after
-17 min 52 s on 8 cores (`doc/ci_time.md`). The worst corner is given.
+16 min 46 s on 8 cores (`doc/ci_time.md`). The worst corner is given.
 
 Source: **extracted** means that the bench simulates the extraction of the drawn core
 (`doc/layout.md`: capacitance only), with the limiter, DAC, comparator and bias still schematics
@@ -139,8 +139,8 @@ The noise columns differ in what they compare: the transistors' figure is the `n
 and the model's is set against the `.noise` run of its own block runs, which builds the lane from
 its blocks with an ammeter at the DAC and reads 0.04 nA lower at most.
 
-The model simulates PRBS-15 in 0.10 to 0.15 ms of CPU a bit in Verilator (its build takes about
-20 s more); the transistor lane took 548 s on average for its 4.45 us, 0.25 s a bit time, in the
+The model simulates PRBS-15 in 0.09 to 0.13 ms of CPU a bit in Verilator (its build takes about
+20 s more); the transistor lane took 530 s on average for its 4.45 us, 0.24 s a bit time, in the
 same run: about 2000 times more.
 
 On the schematic with estimated wire loads (the run on commit 19a8c68, before the core was drawn)

@@ -202,7 +202,7 @@ Bisected in the lane through the first limiter stage, the comparator's offset ha
 happened to pass. Scratch runs of the comparator alone over one set of draws showed that its
 40 um input pair, not the latch, sets the offset. The pair is now 80 um and the latch nfets
 8 um, and the second filter resistor is shorter so that the larger gate keeps the filter's
-settling: 1.32 mV in the lane in the clean-clone run of `.ci/run` on commit d050504
+settling: 1.32 mV in the lane in the clean-clone run of `.ci/run` on commit f117fc5
 (`doc/attempts/comp_offset_sigma.md`).
 
 ## Clocked decisions at reltol 1e-3

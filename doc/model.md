@@ -104,16 +104,16 @@ over the bits it simulates, the training included.
 
 ## Agreement with the transistors
 
-From the clean-clone run of `.ci/run` on commit d050504. The transistors' bandwidth is the `ac`
+From the clean-clone run of `.ci/run` on commit f117fc5. The transistors' bandwidth is the `ac`
 bench's, run by `model_check` itself; the noise is the `.noise` run of the block runs.
 
 | Corner | Bandwidth, transistors | Bandwidth, model | Error | Noise, `.noise` | Noise, model | Error | Q | Code | CPU a bit |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 459.4 MHz | 453.9 MHz | 1.21 % | 42.66 nA | 43.02 nA | 0.84 % | 11.19 | 23 | 0.13 ms |
+| tt | 459.4 MHz | 453.9 MHz | 1.21 % | 42.66 nA | 43.02 nA | 0.84 % | 11.19 | 23 | 0.12 ms |
 | ss_hot | 418.7 MHz | 417.3 MHz | 0.33 % | 42.20 nA | 42.41 nA | 0.52 % | 11.49 | 24 | 0.10 ms |
-| ss_cold | 461.0 MHz | 457.4 MHz | 0.78 % | 37.53 nA | 37.17 nA | 0.96 % | 12.94 | 25 | 0.15 ms |
-| ff_cold | 524.7 MHz | 515.1 MHz | 1.83 % | 43.56 nA | 44.23 nA | 1.53 % | 10.56 | 23 | 0.10 ms |
-| ff_hot | 487.7 MHz | 481.9 MHz | 1.19 % | 49.01 nA | 50.46 nA | 2.96 % | 9.47 | 22 | 0.12 ms |
+| ss_cold | 461.0 MHz | 457.4 MHz | 0.78 % | 37.53 nA | 37.17 nA | 0.96 % | 12.94 | 25 | 0.09 ms |
+| ff_cold | 524.7 MHz | 515.1 MHz | 1.83 % | 43.56 nA | 44.23 nA | 1.53 % | 10.56 | 23 | 0.12 ms |
+| ff_hot | 487.7 MHz | 481.9 MHz | 1.19 % | 49.01 nA | 50.46 nA | 2.96 % | 9.47 | 22 | 0.13 ms |
 
 The code is the model's after its search on 1010 at 1 uA peak-to-peak about 6 uA, with noise.
 At 1 uA peak-to-peak the eye's levels are about 160 mV apart at the post amplifier's output, with

@@ -42,7 +42,7 @@ settling is back at 324 ns at ss_hot and ss_cold, with up to 12.8 mV of ripple a
 ## Result
 
 In the lane the sigma is 1.32 mV over the 30 samples at tt in the clean-clone run of `.ci/run`
-on commit d050504, and the row is met. There each decision is a short transient out of reset;
+on commit f117fc5, and the row is met. There each decision is a short transient out of reset;
 the bisection that first measured 2.74 mV clocked the comparator continuously. Under continuous
 clocking the comparator's kickback moves its filtered input by up to about 1 mV in a sample, by
 an amount that depends on the clock rate, and a bisection at the lane's 20 MHz would cost about
