@@ -153,8 +153,8 @@ lane's final code for the 6 uA average is 22 to 25 over the corners, against 24 
 
 The four crossings of the ranges (fast transistors hot at 1.62 V, slow transistors with low
 passives, fast transistors with high passives, slow and cold at 1.98 V) meet every row that their
-short benches feed, in one run of `make crossings` on commit 2e2dc77 on the extracted core
-(`doc/crossings.md`), before the comparator's input pair was enlarged. The worst figures there are
+short benches feed, in one run of `make crossings` on commit 991ae0b on the extracted core
+(`doc/crossings.md`). The worst figures there are
 101.7 dBOhm, 413 MHz, 49.2 nA, 65.5 deg of TIA margin, 52.5 deg of common-mode margin, 4.7 mV of
 common-mode error, 0.520 us of start-up and 324 ns of comparator settling.
 

@@ -58,8 +58,14 @@ SIGNOFF PASS with every row met:
 The comparator's settling is 224 ns at the first two crossings and 324 ns at the last two (at most
 375). The drawn wires cost bandwidth and common-mode margin at every crossing, as at the sign-off
 corners (`doc/layout.md`); the common-mode loop's least margin is 52.45 deg at ff_cold_high_rc,
-the crossing that `signoff/dhow_lane_crossing.toml` keeps in CI. The tables that follow are from
-before the core was drawn.
+the crossing that `signoff/dhow_lane_crossing.toml` keeps in CI.
+
+After the comparator's input pair was enlarged to 80 um (`doc/attempts/comp_offset_sigma.md`),
+`make crossings` ran again on commit 991ae0b and ended in SIGNOFF PASS. The rows above came out
+the same to the digits shown. The comparator settled by 224 ns at the first two crossings and by
+324 ns at the last two, as before, with 9.2, 10.9, 5.0 and 5.3 mV of ripple and decisions in
+0.97, 1.38, 0.59 and 0.77 ns at 2 mV. The tables that follow are from before the core was drawn
+and before that change.
 
 ## Results on the schematic
 
