@@ -11,7 +11,7 @@ class EyeError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_columns(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
     with open(path) as stream:
         lines = [(number, line.split()) for number, line in enumerate(stream, 1) if line.strip()]
@@ -19,9 +19,6 @@ def read_wrdata(path):
         raise EyeError(f"{path}: no header and data rows")
 
     names = [name.lower() for name in lines[0][1]]
-    if names[0] != "time" or "v(dout)" not in names:
-        raise EyeError(f"{path}: header must start with time and hold v(dout), found {' '.join(names)}")
-
     rows = []
     for number, fields in lines[1:]:
         if len(fields) != len(names):
@@ -33,9 +30,18 @@ def read_wrdata(path):
     table = np.array(rows)
     if not np.isfinite(table).all():
         raise EyeError(f"{path}: holds nan or inf")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise EyeError(f"{path}: time runs backwards")
     return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def read_wrdata(path):
+    """The lane bench's record: time first, v(dout) among the columns, time never running back."""
+    columns = read_columns(path)
+    names = list(columns)
+    if names[0] != "time" or "v(dout)" not in names:
+        raise EyeError(f"{path}: header must start with time and hold v(dout), found {' '.join(names)}")
+    if np.any(np.diff(columns["time"]) < 0):
+        raise EyeError(f"{path}: time runs backwards")
+    return columns
 
 
 def crossings(time, voltage, threshold):

@@ -89,6 +89,7 @@ module dhow_lane_bench;
     $display("noise_rms_v = %.9e", $sqrt(square / NOISE_POINTS - (sum / NOISE_POINTS) ** 2));
   endtask
 
+  // 1010 from the start, rst_n released at 800 ns, the search done by the switch
   task automatic train();
     logic bit_last;
     bit_last = 1'b0;
@@ -99,16 +100,17 @@ module dhow_lane_bench;
       send(!bit_last, bit_last);
       bit_last = !bit_last;
     end
+    if (!done) $fatal(1, "search not done at the switch");
+    $display("code_model = %0d", code);
   endtask
 
   // search on 1010, then the light held and ramped to find dout's threshold
   task automatic run_search();
     real start;
     train();
-    if (!done) $fatal(1, "search not done at the switch");
-    $display("code_model = %0d", code);
     iph = AVERAGE - RAMP_SPAN_A / 2;
     #(50.0);
+    if (dout) $fatal(1, "dout already high at the ramp's start");
     start = $realtime;
     while (!dout && $realtime < start + RAMP_NS) begin
       #(DT_BENCH_NS);
@@ -124,8 +126,6 @@ module dhow_lane_bench;
     logic [14:0] state;
     logic bit_now, bit_last;
     train();
-    if (!done) $fatal(1, "search not done at the switch");
-    $display("code_model = %0d", code);
     file = $fopen(EYE_FILE, "w");
     $fwrite(file, "# ui_ps 2000 phases %0d bits %0d\n", PHASES, PRBS_BITS);
     state = 15'h7FFF;

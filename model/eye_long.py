@@ -1,6 +1,5 @@
-from eye.lane_eye import EyeError
 from eye.q_factor import q_factor, read_samples
-from model.lane import ModelError, block_runs, command, run_folder, seed, show, simulate
+from model.lane import block_runs, command, run_folder, seed, show, simulate
 
 AVERAGE = 6e-6
 SWING = 1e-6
@@ -35,4 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    command(main, "eye_long", (ModelError, EyeError))
+    command(main, "eye_long")

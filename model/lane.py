@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from eye.lane_eye import EyeError, read_columns
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
 SPICE_INIT = """set num_threads=1
@@ -70,21 +72,6 @@ def ngspice(folder, deck, log):
     if result.returncode != 0 or errors:
         raise ModelError(f"ngspice failed on {deck}: " + (errors[0] if errors else f"exit {result.returncode}"))
     return text
-
-
-def columns(path):
-    """An ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise ModelError(f"{path} holds no data")
-    names = lines[0]
-    try:
-        table = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError:
-        raise ModelError(f"{path}: an entry is not a number") from None
-    if table.shape[1] != len(names) or not np.isfinite(table).all():
-        raise ModelError(f"{path}: rows do not match the header, or hold nan")
-    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def complex_column(table, name):
@@ -178,8 +165,11 @@ def block_runs(folder, offset=None):
     nodesets(folder)
     deck = ROOT / "benches/model_blocks.sp"
     text = deck.read_text()
+    switch = "set offset_figures = 1"
+    if switch not in text:
+        raise ModelError(f"{deck.name} has no line '{switch}'")
     if not offset:
-        text = text.replace("set offset_figures = 1", "set offset_figures = 0")
+        text = text.replace(switch, "set offset_figures = 0")
     (folder / deck.name).write_text(text)
     printed = figures(ngspice(folder, deck.name, "model_blocks.log"))
     needed = ["path_pa_ua", "path_la1_ua", "path_la3_ua", "offset_before_ua"]
@@ -197,7 +187,7 @@ def block_runs(folder, offset=None):
 
 def fit(folder, printed):
     parameters = {}
-    path = columns(folder / "ac_path.txt")
+    path = read_columns(folder / "ac_path.txt")
     frequency = path["frequency"]
     tia = complex_column(path, "tia")
     reference = complex_column(path, "ref")
@@ -214,7 +204,7 @@ def fit(folder, printed):
     parameters["F_PA"] = crossing(frequency, gain, parameters["A_PA"] / np.sqrt(2))
 
     # reference filter from the dummy's own input, and the main output's share on it above its corner
-    dummy = columns(folder / "ac_reference.txt")
+    dummy = read_columns(folder / "ac_reference.txt")
     filtered = np.abs(complex_column(dummy, "ref") / complex_column(dummy, "dummy"))
     f_ref = crossing(dummy["frequency"], filtered, filtered[0] / np.sqrt(2))
     parameters["TAU_REF"] = 1 / (2 * np.pi * f_ref)
@@ -223,7 +213,7 @@ def fit(folder, printed):
     parameters["COUPLING_REF"] = share * np.hypot(1, probe / f_ref) / (probe / f_ref)
 
     # limiter stages about their threshold, and the comparator's two rc sections
-    limiter = columns(folder / "ac_limiter.txt")
+    limiter = read_columns(folder / "ac_limiter.txt")
     frequency = limiter["frequency"]
     stages = [complex_column(limiter, f"stage{stage}") for stage in range(4)]
     for stage in (1, 2, 3):
@@ -268,7 +258,7 @@ def fit(folder, printed):
     if not (folder / "noise_output.txt").exists():
         parameters["S_WHITE"] = parameters["S_SLOPE"] = 0.0
         return parameters
-    noise = columns(folder / "noise_output.txt")
+    noise = read_columns(folder / "noise_output.txt")
     transfer = np.abs(np.interp(noise["frequency"], path["frequency"], np.abs(post)))
     density = (noise["onoise_spectrum"] / transfer) ** 2
     band = (noise["frequency"] >= 1e7) & (noise["frequency"] <= 1e9)
@@ -364,11 +354,11 @@ def seed():
     return int(value) if value.strip() else 1
 
 
-def command(main, name, errors=(ModelError,)):
+def command(main, name):
     """Run a bench command, turning its expected failures into a message and exit status 1."""
     try:
         main()
-    except errors as error:
+    except (ModelError, EyeError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
 
