@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 
 include rtl/build.mk
 
-.PHONY: all typ signoff test stimulus sizing mc crossings netlist gds layout layout-plot model-check eye-long
+.PHONY: all typ signoff test stimulus sizing mc crossings netlist gds layout layout-plot model-check eye-long logic flow plots
 
 all: rtl
 
@@ -59,6 +59,19 @@ crossings: gds
 	sim_status=$$?; \
 	signoff run $(CROSSINGS) -j 2 --out build/crossings/signoff || exit 1; \
 	exit $$sim_status
+
+# the offset search around the lane model, with its reset test, in icarus
+logic:
+	bash benches/logic.sh
+
+# offset_search through the stock openroad flow on sky130_fd_sc_hd, routed, on two cores
+flow:
+	sh flow/run.sh
+
+# datasheet plots from the folders of a signoff run (needs matplotlib)
+PLOT_RUN ?= build/signoff/dhow_lane/spec
+plots:
+	python3 doc/plots.py $(PLOT_RUN) doc
 
 # leaf netlists from the schematics
 # top_is_subckt and not lvs_netlist, whose device lines leave out the junction areas. xschem

@@ -15,5 +15,10 @@ meas ac f_3db when zt=zt_3db fall=1
 let tz_dbohm = 20*log10(zt_mid)
 let bw_mhz = f_3db/1e6
 print tz_dbohm bw_mhz
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curve.txt zt
 .endc
 .end

@@ -16,5 +16,11 @@ noise v(xlane.voutp, xlane.voutn) iph dec 50 1k 1g
 setplot noise2
 let in_rms_na = 1e9*onoise_total/ac1.zt_mid
 print in_rms_na
+
+* input-referred density for the datasheet, A/sqrt(Hz) since the input is iph
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

@@ -59,12 +59,9 @@ def sample(time, voltage, threshold, first, ui):
     return np.interp(instants, time, voltage) > threshold
 
 
-def measure(time, dout, doutb=None, start=3.7e-6, ui=2e-9, bits=254, threshold=None, latency_max=10e-9):
-    """Bits compared, errors and horizontal eye opening (UI) of dout against PRBS-7 sent from start."""
-    if threshold is None:
-        threshold = 0.5 * dout.max()
-        if threshold <= 0:
-            raise EyeError("dout never rises above 0 V")
+def eye_centre(time, dout, threshold, start=3.7e-6, ui=2e-9, bits=254, latency_max=10e-9):
+    """Centre of the eye in the first bit's slot, the lane delay in whole bits and the horizontal
+    eye opening (UI) of dout against PRBS-7 sent from start."""
     if time[-1] <= start:
         raise EyeError(f"record ends at {time[-1]:.4g} s, before the start at {start:.4g} s")
 
@@ -96,9 +93,19 @@ def measure(time, dout, doutb=None, start=3.7e-6, ui=2e-9, bits=254, threshold=N
         raise EyeError("no crossings between the compared bits")
     offset = (inside - start - phase + ui / 2) % ui - ui / 2
     eye_ui = 1 - (offset.max() - offset.min()) / ui
+    return start + phase + (offset.max() + offset.min()) / 2 + ui / 2, shift, float(eye_ui)
+
+
+def measure(time, dout, doutb=None, start=3.7e-6, ui=2e-9, bits=254, threshold=None, latency_max=10e-9):
+    """Bits compared, errors and horizontal eye opening (UI) of dout against PRBS-7 sent from start."""
+    if threshold is None:
+        threshold = 0.5 * dout.max()
+        if threshold <= 0:
+            raise EyeError("dout never rises above 0 V")
+    centre, shift, eye_ui = eye_centre(time, dout, threshold, start, ui, bits, latency_max)
 
     # errors at the eye centre
-    centre = start + phase + (offset.max() + offset.min()) / 2 + ui / 2
+    expected = np.array(prbs7(bits), dtype=bool)
     received = sample(time, dout, threshold, centre, ui)[shift:shift + bits]
     count = received.size
     if count == 0:
@@ -107,7 +114,7 @@ def measure(time, dout, doutb=None, start=3.7e-6, ui=2e-9, bits=254, threshold=N
     if doutb is not None:
         complement = sample(time, doutb, threshold, centre, ui)[shift:shift + count]
         wrong |= complement == received
-    return count, int(np.count_nonzero(wrong)), float(eye_ui)
+    return count, int(np.count_nonzero(wrong)), eye_ui
 
 
 def run_path(path):

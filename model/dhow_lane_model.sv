@@ -152,7 +152,8 @@ module dhow_lane_model #(
     v_cmp1_last = 0.0;
     v_cmp2 = 0.0;
     noise_slope_last = 0.0;
-    cmp = 1'b0;
+    // the comparator's latch powers up in either state
+    cmp = 1'bx;
     dout = 1'b0;
   end
 
