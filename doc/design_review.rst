@@ -35,8 +35,8 @@ First review
        and settling in 150 ns cannot both be had. The filter settles within the 8 clocks of the
        wait (324 ns at tt), and the ripple is 3.1 mV peak-to-peak, about 0.03 uA at the input.
      - ``comp_check`` (ripple and settling from a rail); the lane rows. The lane model carries
-       the same two sections (``doc/model.md``); its test of the search over the DAC's range
-       comes with the logic bench.
+       the same two sections (``doc/model.md``), and the logic bench runs its search across the
+       DAC's range, from code 0 to 63, each case half an LSB from a step (DR10).
    * - DR3
      - A StrongARM has no DC transfer, so DC runs leave its offset out, and a compact pair refers
        0.1 to 0.25 uA to the input.
@@ -72,13 +72,17 @@ First review
      - Blocks lane rows on late reset
      - rst_n released at 0.8 us (0.7 us after the supply ramp), light switched at 3.7 us, done
        checked at the switch. done comes at 3.58 us.
-     - ``lane`` row ``lane_done``; the logic bench's timing of done comes with the model.
+     - ``lane`` row ``lane_done``; row ``logic_bench``, whose bench requires done on exactly the
+       56th rising clock edge after rst_n rises, 2.8 us at most plus the logic's output delay, in
+       twelve searches and after a reset in mid-search.
    * - DR7
      - A comparator firing on the rising edge races the logic's own capture.
      - Minor
      - The StrongARM evaluates on the falling edge and the logic samples on the rising edge.
-     - ``comp_check`` and ``cosim_check`` (cmp changes only after falling edges); the flow's
-       half-period input delay comes with the flow.
+     - ``comp_check`` and ``cosim_check`` (cmp changes only after falling edges). The flow
+       constrains cmp from the falling edge with 2 ns for the comparator, its latch and a buffer
+       (0.5 ns at the earliest), and rows ``flow_setup_slack`` and ``flow_hold_slack`` hold at the
+       slow and fast Liberty corners with a 5 % derate.
    * - DR8
      - Comparator transients for 150 offset samples bring CI near its 30 minute aim.
      - Margin on CI time
@@ -143,8 +147,8 @@ against the specification. Each case below was worked through from the design's 
        logic, caps its step at 100 ps and bypasses unchanged devices (``doc/attempts/lane_deck_cpu.md``).
        The comparator's mismatch runs carry only its offset ramp; its timing moved to
        ``comp_timing``. The crossing that broke a row is kept in a configuration of its own with
-       that row alone. The flow runs on two cores and the faults aim at short benches when they
-       come.
+       that row alone. The flow runs on two cores, and the faults aim at short benches (``dc``,
+       ``loop``, ``dac_check`` and the logic bench).
      - The clean-clone run of ``.ci/run`` on commit f117fc5: 16 min 46 s on 8 cores, the lane at
        most 9.6 minutes a corner on the extracted core, about 120 CPU minutes in all; the
        comparator's 30 samples are the offset bench's own (``doc/ci_time.md``).
@@ -154,23 +158,30 @@ against the specification. Each case below was worked through from the design's 
      - Hides a logic fault
      - Averages half an LSB from a step, codes of both parities, the expected code from the
        model's bit currents, done checked on its clock edge.
-     - The logic bench and its planted fault, which come with the model.
+     - Row ``logic_bench``. Its twelve cases are half an LSB above or below steps 0, 8, 21, 25,
+       42, 55 and 63, with path offsets of both signs, so the expected codes (0, 7, 8, 20, 21, 24,
+       25, 41, 42, 54, 55, 63) have both parities and keep and drop every bit. The DAC's bits are
+       a few hundredths of an LSB off their binary weights, and the expected code is computed
+       from the model instance's own bit currents. The planted fault
+       (``tests/faults/search_skips_lsb.patch``, done raised on bit 1's decision, so the LSB is
+       never tried) fails 24 checks of the bench; it was confirmed on a patched copy before it
+       was committed, and the faults check of ``signoff run`` runs it.
    * - DR11
      - Planted faults that no row can see: a PA pair drawn without its common centroid, a load
        trimmed away by the search, DAC bits 5 and 4 swapped.
      - Faults that prove nothing
      - Faults aimed at rows that see them, each confirmed with ``signoff sim``; a row on the DAC's
        bit currents against their binary weights.
-     - The faults check of ``signoff run``. Two of four are in: a circuit fault (the PA's
+     - The faults check of ``signoff run``, four faults. Two circuit faults: the PA's
        common-mode mirror diode-connected on the output side, in the schematic and the drawing
-       alike), caught by ``la_cm`` at every corner (58.7 to 384 mV against 50), and a layout
-       fault that LVS passes (outp taken out beside the main TIA's input, 0.57 fF to iin),
-       caught by ``tia_damping`` (0.632 against 0.65), both in the clean-clone run of
-       ``.ci/run`` on commit 2e2dc77. A second circuit fault exchanges the switches of DAC bits 1
-       and 0: ``dac_weight_error`` reads 1.0 LSB against 0.5 at every corner, and the model's
-       code and offset move with it (``doc/model.md``). The logic fault comes with the logic
-       bench. The issue's own example of a layout fault, R_F at twice its length, is
-       caught by LVS here, which compares resistor lengths (``doc/failures.md``).
+       alike, caught by ``la_cm`` at every corner (58.7 to 384 mV against 50); and the switches
+       of DAC bits 1 and 0 exchanged, caught by ``dac_weight_error`` (1.0 LSB against 0.5 at
+       every corner), which moves the model's code and offset too (``doc/model.md``). A layout
+       fault that LVS passes: outp taken out beside the main TIA's input (0.57 fF to iin), caught
+       by ``tia_damping`` (0.632 against 0.65). A logic fault: done raised on bit 1's decision,
+       caught by ``logic_bench`` (DR10). The first two were confirmed in the clean-clone run of
+       ``.ci/run`` on commit 2e2dc77. A layout fault first planned, R_F drawn at twice its
+       length, is caught by LVS, which compares resistor lengths (``doc/failures.md``).
    * - DR12
      - Each block's current was unseen by any row. A review run at tt gave 0.51 mA for each TIA,
        0.37 mA for the PA and 1.69 mA for the limiter, against budgets of 0.7, 0.5 and 0.8 mA.

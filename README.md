@@ -36,7 +36,7 @@ dominates the damping (`doc/tia_sizing.md`).
 | `dac` | `xschem/dac.sch` | 63 unit sinks of 0.25 uA and a half-LSB cell, each its own instance, with bit switches |
 | `comp` | `xschem/comp.sch` | two RC sections a side, StrongARM deciding on the falling clock edge, SR latch |
 | `bias` | `xschem/bias.sch` | the bench's 20 uA in, filtered vbn, vbp and vbd out |
-| `offset_search` | `rtl/offset_search.sv` | the start-up search, run inside ngspice by `d_cosim` and Icarus (`spice/logic.spice`) |
+| `offset_search` | `rtl/offset_search.sv` | the start-up search, run inside ngspice by `d_cosim` and Icarus (`spice/logic.spice`), and taken through the stock OpenROAD flow by `flow/run.sh` |
 | `dhow_lane_model` | `model/dhow_lane_model.sv` | real-number model of the lane around the same `offset_search`, with input noise (`doc/model.md`) |
 | `dhow_lane` | `spice/dhow_lane.spice` | the analog lane, with kit standard cells as clock buffer and output drivers |
 | `dhow_lane_top` | `spice/dhow_lane_top.spice` | the lane with its logic |
@@ -65,7 +65,7 @@ symbols' 0.29/W would about double the source and drain resistance and move the 
 | clk | input | 20 MHz CMOS |
 | rst_n | input | low restarts the search; it must stay low for at least 0.7 us after VDD and ibias are valid |
 | dout, doutb | output | full swing, dout high for the high light level |
-| done | output | high once the DAC code is final, at most 2.8 us after rst_n rises |
+| done | output | high once the DAC code is final: on the 56th rising clk edge after rst_n rises, so at most 2.8 us plus the logic's clock-to-output delay after it |
 
 ## Results
 
@@ -175,6 +175,9 @@ means that every failing item is on the pending list, `signoff/pending`, which `
 | `make model-check` | the lane model's bandwidth and noise against the transistors' at every corner (`doc/model.md`) |
 | `make eye-long` | PRBS-15 at 1 uA peak-to-peak on the lane model with its noise, and Q, at every corner |
 | `make sizing` | the device bench and the TIA sizing script |
+| `make logic` | the logic bench around the lane model, with its reset test, in Icarus |
+| `make flow` | `offset_search` through the stock OpenROAD flow on sky130_fd_sc_hd, on two cores, into `build/flow/`: worst setup and hold slack at the slow and fast corners, and routing violations |
+| `make plots` | redraws the datasheet's plots in `doc/` from a signoff run's folders (`PLOT_RUN`, by default the last `make test`); needs matplotlib |
 | `make stimulus` | writes `tests/cases/lane_light.spice`, the generated light of the lane bench |
 | `make netlist` | writes the leaf netlists in `spice/` from the schematics in `xschem/` with xschem |
 | `make crossings` | the short benches at the four crossings of the ranges, outside `make test` (`doc/crossings.md`) |
@@ -183,5 +186,7 @@ means that every failing item is on the pending list, `signoff/pending`, which `
 | `make layout-plot` | redraws `doc/core_layout.png` from the GDS |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. The Icarus plug-ins of
-ngspice, Verilator, xschem, the kit under `$PDK_ROOT` and `signoff` come with the machine; a C++
-compiler for Verilator is installed if it is missing.
+ngspice, Verilator, xschem, Magic, netgen, KLayout, OpenROAD with its flow scripts under
+`$FLOW_HOME`, Yosys, the kit under `$PDK_ROOT` and `signoff` come with the machine; a C++
+compiler for Verilator is installed if it is missing. matplotlib, which only `make plots` uses,
+is not installed by CI (`python3 -m pip install matplotlib`).

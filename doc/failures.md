@@ -168,7 +168,7 @@ layout fault). The schematic alone (`signoff sim --schematic`) no longer runs th
 
 ## A layout fault that LVS would pass
 
-The issue's example of a layout fault, R_F drawn at twice its length, is caught by LVS here:
+The first layout fault planned, R_F drawn at twice its length, is caught by LVS here:
 netgen compares a resistor's length and width (38.2 against 39.6 um was reported as a mismatch,
 and 0.69 against 0.35 um in width). The planted layout fault is therefore a wire, which LVS does
 not see: outp also taken out on the west edge beside the main TIA's input exit, 0.57 fF from
@@ -227,3 +227,18 @@ operating point at the first stage's threshold, with steps of a few nA.
 A secant search for the first stage's threshold also jumped 41 nA away from a converged point,
 where two nearly equal points gave a poor slope. Newton steps with the gain from the first pair
 of points replaced it.
+
+## Placement density below the core's use
+
+The flow's first configuration set a placement density of 0.4 for `offset_search` in its 60 um
+die, and global placement stopped with GPL-0302: the target lay below the share of the core
+that the cells already take. The flow now keeps its default of 0.6, and the cells take about
+43 % of the core.
+
+## A false path on the asynchronous reset
+
+The first constraints declared every path from rst_n false. That removes the one check on the
+wire into the reset synchroniser, which may then be of any length. rst_n now keeps a bound of
+10 ns with `-ignore_clock_latency` in place of its recovery check, and has no removal check,
+because the synchroniser's first stage may go metastable on it. The bound, not the logic's own
+paths, now sets the flow's worst setup slack.

@@ -79,6 +79,13 @@ Nothing is kept between benches or runs.
 | `model_check` | `python3 -m model.check` | a 0.1 uA step at the balance point (10 ps steps) and 2 us of noise alone (20 ps steps), in Icarus; it also runs `benches/ac.sp` itself | `bw_error_pct` (magnitude, before any worst corner is chosen), `noise_error_pct` |
 | `offset` | `python3 -m model.offset` | the search on 1010 at 1 and 11 uA without noise (100 ps steps), then dout's threshold on a ramp of 2 uA in 1 us, in Icarus | `offset_after_model_ua`; `offset_after_ua` is the larger of it and `offset_after_dc_ua` |
 | `eye_long` | `python3 -m model.eye_long` | the search and then PRBS-15 (x^15 + x^14 + 1) at 1 uA peak-to-peak about 6 uA, with noise, 20 ps steps, in Verilator | `q` and its levels, `cpu_s_per_bit` |
+| `logic` | `bash benches/logic.sh` | twelve searches on 1010 in one Icarus run, one model instance each, at the model's own default parameters except the path offset and a DAC a few hundredths of an LSB off its binary weights, without noise (100 ps steps) | `failures`, `unknown_outputs` |
+
+The logic bench checks the offset search, not the analog path, so it needs no block runs and no
+corner. Each case puts the light's average half an LSB above or below a DAC step through the
+instance's path offset, and the expected code is worked out bit by bit from the instance's own bit
+currents. The model's comparator powers up unknown, as its latch does, so the reset test also
+shows that the logic never samples cmp before the comparator has decided.
 
 The eye file holds the post amplifier's output at 20 phases of every bit. `eye/q_factor.py`
 groups the samples by the bit sent, for lags of 0 to 4 bits, and reports the largest

@@ -9,7 +9,7 @@ errors unchanged and the eye within 0.01 UI at tt and ss_cold.
 ## Runs
 
 Every run below is a copy of the deck that `signoff sim signoff/dhow_lane.toml lane` generates for
-commit 5e52112 (the circuit before this issue's changes), run with plain ngspice on this 8-core
+commit 5e52112 (the circuit before the deck's changes), run with plain ngspice on this 8-core
 machine while six to twelve other simulations shared it, so the CPU minutes carry that load. The
 eye is from `python3 -m eye.lane_eye` on each run's `lane_out.txt`.
 
@@ -32,7 +32,7 @@ eye is from `python3 -m eye.lane_eye` on each run's `lane_out.txt`.
 1. The truncation-error tolerance. ngspice lowers trtol from 7 to 1 for the whole circuit when any
    XSPICE device is present (its log says "Reducing trtol to 1 for xspice 'A' devices"), and the
    lane holds the logic's bridges and `d_cosim`. `set xtrtol=7` keeps ngspice's default. With the
-   100 ps cap this cut the time points from the 121,943 that the issue's review measured at trtol 1
+   100 ps cap this cut the time points from the 121,943 that the review of the plan measured at trtol 1
    to 66,517, and the CPU time to 11.6 minutes at tt, with the same code and errors and an eye
    0.004 UI smaller. It fell short alone: at the ratio of the slower machine (1946 s against the
    19 minutes measured here for the committed deck) it would still take about 17 minutes.
@@ -40,7 +40,7 @@ eye is from `python3 -m eye.lane_eye` on each run's `lane_out.txt`.
    0.028 UI, beyond the 0.01 allowed. Gear took more points than trapezoidal integration, and a
    200 ps cap took slightly more than 100 ps, because the error control already sets the step
    near 100 ps. Sixteen bias replicas in place of 78 saved 14 % but changed the final code from 23
-   to 22, a change to the design that this issue does not ask for.
+   to 22, a change to the design and not to the deck.
 3. Device bypass. `option bypass=1` lets ngspice skip the evaluation of a device whose terminal
    voltages have not moved since the last iteration; in the lane that is mostly the 65 DAC
    transistors and 78 replicas, which are static between code changes. Added to attempt 1 it cut
