@@ -151,7 +151,10 @@ against the specification. Each case below was worked through from the design's 
        ``loop``, ``dac_check`` and the logic bench).
      - The clean-clone run of ``.ci/run`` on commit f117fc5: 16 min 46 s on 8 cores, the lane at
        most 9.6 minutes a corner on the extracted core, about 120 CPU minutes in all; the
-       comparator's 30 samples are the offset bench's own (``doc/ci_time.md``).
+       comparator's 30 samples are the offset bench's own (``doc/ci_time.md``). With the logic
+       bench, the flow (99 s on two cores) and the four faults, the clean-clone run on commit
+       d9edc84 took 12 min 49 s, the lane at most 6.2 minutes a corner, about 91 CPU minutes on a
+       faster day; no run was made on a slower machine.
    * - DR10
      - Averages that sit on DAC steps make every trial a tie, so the logic bench cannot tell a
        search that never tries the LSB from a correct one.

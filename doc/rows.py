@@ -3,18 +3,31 @@
 usage: python3 doc/rows.py signoff/dhow_lane.toml build/signoff/dhow_lane/spec/values.csv
 """
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
-# benches whose figures are not one netlist's
+# signoff labels every row of kind models "schematic", so the source is each bench's own: the
+# benches that include the drawn core simulate its extraction
 SOURCES = {
+    "ac": "extracted",
+    "noise": "extracted",
+    "loop": "extracted",
+    "core_loop": "extracted",
+    "dc": "extracted",
+    "startup": "extracted",
+    "lane": "extracted",
+    "current": "schematic",
+    "comp_timing": "schematic",
+    "dac_check": "schematic",
     "offset": "model and extracted",
     "model_check": "model and extracted",
     "eye_long": "model",
     "logic": "model and RTL, Icarus",
     "flow": "routed logic",
 }
+FIGURE_SOURCES = {"offset.comp_offset_mv": "extracted"}
 
 
 class RowsError(Exception):
@@ -41,8 +54,9 @@ def values(path):
                 name, where, value = record["row"], record["where"], float(record["value"])
             except (KeyError, TypeError, ValueError):
                 raise RowsError(f"{path}: unreadable record {record}") from None
-            corner = where.split("_sample_")[0]
-            found.setdefault(name, {}).setdefault(corner, []).append((value, record.get("netlist", "")))
+            # "tt", "tt sample 3" or "tt, sigma of 30 samples"
+            corner = re.split(r"[ ,]", where)[0]
+            found.setdefault(name, {}).setdefault(corner, []).append(value)
     if not found:
         raise RowsError(f"{path}: no values")
     return found
@@ -63,10 +77,9 @@ def limit(row):
 
 def worst(row, found):
     """The corner's value, or the worst sample against the row's limit."""
-    numbers = [value for value, _ in found]
-    if len(numbers) == 1:
-        return numbers[0]
-    return min(numbers) if "min" in row and "max" not in row else max(numbers)
+    if len(found) == 1:
+        return found[0]
+    return min(found) if "min" in row and "max" not in row else max(found)
 
 
 def table(config, path):
@@ -87,9 +100,11 @@ def table(config, path):
             else:
                 cells.append(f"{worst(row, found[row['name']][corner]):.4g}")
         bench = row["figure"].split(".")[0]
-        netlists = {netlist for entries in found[row["name"]].values() for _, netlist in entries if netlist}
-        source = SOURCES.get(bench, " and ".join(sorted(netlists)))
-        lines.append(f"| {row['about']} (`{row['name']}`) | {limit(row)} | " + " | ".join(cells) + f" | {source} |")
+        source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench))
+        if source is None:
+            raise RowsError(f"no source known for bench {bench}")
+        about = row["about"].replace("|", "\\|")
+        lines.append(f"| {about} (`{row['name']}`) | {limit(row)} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
 
 

@@ -71,11 +71,13 @@ symbols' 0.29/W would about double the source and drain resistance and move the 
 
 All figures below come from one run of `.ci/run` (`make test`: `make gds`, then `signoff run` on
 `signoff/core.toml`, `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`) on a clean
-clone of commit f117fc5 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
+clone of commit d9edc84 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
 corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
 -40 C) and ff_hot (1.98 V, 85 C), with passives following the process. The run ended in
-`SIGNOFF PASS` for the core and the crossings and `SIGNOFF OPEN` for the lane, with exit 0, after
-16 min 46 s on 8 cores (`doc/ci_time.md`). The worst corner is given.
+`SIGNOFF PASS` for the core, the lane and the crossings, with the four planted faults caught,
+and exit 0, after 12 min 49 s on 8 cores (`doc/ci_time.md`). The worst corner is given. Every
+analog and model figure of this run equals that of the run on commit f117fc5 to the digits shown.
+The datasheet gives every row at every corner, with its curves.
 
 Source: **extracted** means that the bench simulates the extraction of the drawn core
 (`doc/layout.md`: capacitance only), with the limiter, DAC, comparator and bias still schematics
@@ -113,8 +115,12 @@ runs on the extracted core.
 | Supply current, post amplifier, at tt | at most 0.5 mA | 0.327 mA | tt | schematic |
 | Supply current, limiter, at tt | at most 0.8 mA | 0.589 mA | tt | schematic |
 | done high at the switch to PRBS-7 | 1 | 1 | every corner | extracted |
-| Planted faults: the common-mode mirror's diode on the output side, outp beside the TIA's input, DAC bits 1 and 0 exchanged | caught | all three caught, by `la_cm`, `tia_damping` and `dac_weight_error` | | drawn core, schematic |
-| Logic bench, reset test, flow slack and violations | | not built | | |
+| Logic bench: failed checks in twelve searches around the model | 0 | 0 | | model and RTL, Icarus |
+| Reset test: output bits unknown from the first clock edge on | 0 | 0 | | model and RTL, Icarus |
+| Flow: worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 9.97 ns (the 10 ns bound on rst_n; 21.5 ns from cmp) | ss_n40C_1v60 | routed logic |
+| Flow: worst hold slack, same corners | at least 0 ns | 0.130 ns (removal) | ff_n40C_1v95 | routed logic |
+| Flow: routing violations and unrouted nets | 0 | 0 | | routed logic |
+| Planted faults: the common-mode mirror's diode on the output side, outp beside the TIA's input, DAC bits 1 and 0 exchanged, the search never trying the LSB | caught | all four caught, by `la_cm`, `tia_damping`, `dac_weight_error` and `logic_bench` | | drawn core, schematic, logic |
 
 The offset bench runs, in one ngspice process a mismatch sample, the search at dc on the
 transistors (deciding on the first limiter stage, then the threshold left at dout with the
@@ -139,9 +145,9 @@ The noise columns differ in what they compare: the transistors' figure is the `n
 and the model's is set against the `.noise` run of its own block runs, which builds the lane from
 its blocks with an ammeter at the DAC and reads 0.04 nA lower at most.
 
-The model simulates PRBS-15 in 0.09 to 0.13 ms of CPU a bit in Verilator (its build takes about
-20 s more); the transistor lane took 530 s on average for its 4.45 us, 0.24 s a bit time, in the
-same run: about 2000 times more.
+The model simulates PRBS-15 in 0.07 to 0.09 ms of CPU a bit in Verilator (its build takes about
+20 s more); the transistor lane took 324 s on average for its 4.45 us, 0.15 s a bit time, in the
+same run: 1500 to 2000 times more.
 
 On the schematic with estimated wire loads (the run on commit 19a8c68, before the core was drawn)
 the bandwidth was 554 MHz at tt and 509 MHz at ss_hot, the noise 48.0 nA at tt, and the
@@ -165,6 +171,7 @@ part of this repository. It judges every row of `signoff/dhow_lane.toml` and the
 includes, the drawn core in `signoff/core.toml`, and two crossings in
 `signoff/dhow_lane_crossing.toml`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the pending list, `signoff/pending`, which `make test` prints.
+The list holds only the 32-lane array, which is not built yet.
 
 | Command | What it does |
 |---|---|

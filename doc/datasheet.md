@@ -1,11 +1,196 @@
 # dhow-lane datasheet
 
-dhow-lane receives one channel of a parallel blue-microLED link. It turns a photocurrent between
-1 and 11 uA at 500 Mb/s into a full-swing CMOS bit stream on sky130A at 1.62 to 1.98 V and -40 to
-85 C. Its ports, blocks and measured rows are in the README. This sheet records how the lane
-differs from the receiver it carries, the 4 Gb/s single-ended microLED receiver of "Energy
-Efficient Integrated Circuits and Systems for Communications and Sensing: RF to Optical",
-Chapter II, section 2.2, and why.
+dhow-lane receives one channel of a parallel blue-microLED link. It turns a photocurrent between 1
+and 11 uA at 500 Mb/s into a full-swing CMOS bit stream on sky130A at 1.62 to 1.98 V and -40 to 85
+C, with 38 to 49 nA rms of input noise over the corners. A common-source shunt-feedback TIA takes
+the photodiode's current against an identical dummy TIA, a post amplifier and three inverter-based
+limiter stages bring it to full swing, and at start-up a successive-approximation search sets a
+6-bit current DAC at the TIA input during a 1010 training pattern, so that the DAC sinks the
+average photocurrent and the decision threshold lies between the two light levels. The lane carries
+the 4 Gb/s single-ended microLED receiver of "Energy Efficient Integrated Circuits and Systems for
+Communications and Sensing: RF to Optical", Chapter II, section 2.2, to SKY130; the changes are
+listed below.
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| iph | input | photocurrent into the node, 1 to 11 uA, from a photodiode of 100 fF |
+| ibias | input | 20 uA, sunk by the lane |
+| clk | input | 20 MHz CMOS |
+| rst_n | input | low restarts the search; low for at least 0.7 us after VDD and ibias are valid |
+| dout, doutb | output | full swing, dout high for the high light level |
+| done | output | high once the DAC code is final: on the 56th rising clk edge after rst_n rises, so at most 2.8 us plus the logic's clock-to-output delay after it |
+
+## Operating rules
+
+- ibias is 20 uA into the lane. vbn, vbp and vbd are derived from it inside the lane, so the TIA
+  and PA currents and the DAC's LSB follow it.
+- rst_n must stay low for at least 0.7 us after VDD and ibias are valid, so that the bias, the
+  reference filter and the common-mode loop have settled before the search decides.
+- The light must carry a 1010 pattern at the line rate from the release of rst_n until done
+  rises. The search then holds its code until the next reset, and the half-LSB cell turns on with
+  done to centre the search's truncation error.
+- The calibration is taken at the supply and temperature of the search. At a held code the
+  threshold moves by up to 0.53 uA between ss, -40 C, 1.62 V and ss, 85 C, 1.98 V (decks of a
+  review of commit 2e5d9a3, DR14 in `doc/design_review.rst`), which no row covers yet. Where the
+  supply or temperature moves after calibration, the search must be run again (rst_n pulsed
+  low, the light back on 1010).
+- The core's ports cms and cmr lie side by side inside the core and are joined by the lane. Keep
+  that wire short, as the common-mode loop's margin falls with its capacitance (`doc/layout.md`).
+- Keep the PA's outputs away from the TIA's input: 0.57 fF between outp and iin takes the main
+  loop's damping at tt from 0.717 to 0.632 (`doc/failures.md`).
+
+## Offset search
+
+`offset_search` is the lane's only logic. rst_n passes a two-flop synchroniser. While the
+synchronised reset is low, code is 0 and done low. The search then tries each bit from the MSB
+down: it sets the trial bit, waits 8 clocks (SETTLE) for the DAC, the TIA and the comparator's
+filter, and on the ninth rising edge keeps the bit where cmp is high, which it is where the
+average photocurrent exceeds the DAC's current. The StrongARM decides on the falling edge, so cmp
+has half a clock to settle before the logic samples it. After the LSB, done rises on the 56th
+rising edge after rst_n.
+
+| Register | Width | Reset | Use |
+|---|---|---|---|
+| reset_sync_n | 2 | 0 | reset synchroniser |
+| trial | 6 | 100000 | the bit on trial |
+| count | 4 | 0 | clocks since the trial bit was set |
+| code | 6 | 0 | DAC code, output |
+| done | 1 | 0 | search finished, output |
+
+The logic bench runs the search around the lane model in Icarus, twelve times: half an LSB above
+or below DAC steps from code 0 to 63, with path offsets of both signs and a DAC off its binary
+weights. It requires the expected code exactly, done on its clock edge, a clean restart after a
+reset in mid-search, and no unknown output bit from the first clock edge on.
+
+The flow takes `offset_search` through the stock OpenROAD flow on sky130_fd_sc_hd
+(`flow/run.sh`, on two cores). The slow corner is ss at -40 C and 1.60 V, where the cells are
+slower than at 100 C, and the fast one ff at -40 C and 1.95 V, where hold and removal slack are
+least. Timing carries a 5 % derate. cmp arrives 0.5 to 2 ns after the falling clock edge, the
+outputs leave half a period to the DAC's switches, and rst_n keeps a bound of 10 ns into the
+synchroniser in place of its recovery check.
+
+| Figure (the run under Results) | Value |
+|---|---|
+| cells after synthesis | 65, 860 um2 |
+| placed, with buffers and taps | 1026 um2 in a 49 by 49 um core, 43 % used |
+| worst setup slack | 9.97 ns (the bound on rst_n; 21.5 ns from cmp at the slow corner) |
+| worst hold slack | 0.130 ns (removal at trial[5]'s set pin, fast corner; 0.213 ns of true hold) |
+| routing violations and unrouted nets | 0 |
+
+## Results
+
+Every row of the lane's configuration at every corner that it is judged at, from the clean-clone
+run of `.ci/run` on commit d9edc84, which ended in `SIGNOFF PASS` for the core, the lane and the
+crossings with every row met. The tables are written by `doc/rows.py` from that run's `values.csv`.
+The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
+-40 C) and ff_hot (1.98 V, 85 C), with passives following the process. A mismatch row gives its
+worst sample, or the statistic that it names.
+
+Source: **extracted** means that the bench simulates the extraction of the drawn core
+(capacitance only), with the limiter, DAC, comparator and bias still schematics with estimated
+wire loads; **schematic** means a bench without the core, or one that opens the core up into its
+schematic cells (the block currents); **model** means the lane model, its parameters taken in the
+same run and corner from block runs on the extracted core; **routed logic** means
+`offset_search` after the OpenROAD flow, timed at the flow's own Liberty corners.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Differential transimpedance, photodiode input to post-amplifier output, midband (`transimpedance`) | at least 70 dBohm | 104.6 | 104.5 | 106.2 | 104.6 | 103.1 | extracted |
+| -3 dB bandwidth of that transimpedance (`bandwidth`) | at least 300 MHz | 459.4 | 418.7 | 461 | 524.7 | 487.7 | extracted |
+| Input-referred noise: .noise output noise, 1 kHz to 1 GHz, over midband transimpedance (`input_noise`) | at most 90 nA rms | 42.69 | 42.24 | 37.56 | 43.6 | 49.05 | extracted |
+| TIA feedback-loop phase margin (`tia_phase_margin`) | at least 60 deg | 68.95 | 67.01 | 66.24 | 70.1 | 70.51 | extracted |
+| PRBS-7 bits compared after calibration, whole lane on transistors (`lane_bits`) | at least 254 bits | 254 | 254 | 254 | 254 | 254 | extracted |
+| Bit errors in those bits (`lane_errors`) | at most 0 errors | 0 | 0 | 0 | 0 | 0 | extracted |
+| Horizontal eye opening at the lane output (`lane_eye`) | at least 0.6 UI | 0.9618 | 0.9325 | 0.9406 | 0.9584 | 0.9589 | extracted |
+| Input offset after calibration, every mismatch sample (model with DAC steps and path offsets from transistors) (`offset_after_cal`) | at most 0.6 uA, every one of 30 samples | 0.2332 | 0.2536 | 0.3884 | 0.2989 | 0.3482 | model and extracted |
+| Lane power while receiving data (`power`) | at most 10 mW | 3.665 |  |  |  |  | extracted |
+| Lane model's -3 dB bandwidth against the transistors', error (`model_bandwidth`) | at most 10 % | 1.213 | 0.3347 | 0.7816 | 1.825 | 1.187 | model and extracted |
+| Main function at typical alone: PRBS-7 bits compared after calibration (`lane_typ_bits`) | at least 254 bits | 254 |  |  |  |  | extracted |
+| Main function at typical alone: bit errors (`lane_typ_errors`) | at most 0 errors | 0 |  |  |  |  | extracted |
+| Main function at typical alone: horizontal eye (`lane_typ_eye`) | at least 0.6 UI | 0.9618 |  |  |  |  | extracted |
+| Start-up of the self-biased blocks from a supply ramp: time to settle at the operating point (`startup`) | at most 5 us | 0.4961 | 0.5681 | 0.523 | 0.4238 | 0.4678 | extracted |
+| Offset-search logic: failed checks of its self-checking bench around the lane model (`logic_bench`) | at most 0 failures | 0 |  |  |  |  | model and RTL, Icarus |
+| Offset-search logic: unknown output bits after reset, in Icarus (`logic_reset`) | at most 0 bits | 0 |  |  |  |  | model and RTL, Icarus |
+| Offset-search logic through the stock OpenROAD flow on sky130_fd_sc_hd: worst setup slack at the slow and fast Liberty corners, 5% derate (`flow_setup_slack`) | at least 0 ns | 9.97 |  |  |  |  | routed logic |
+| Same flow: worst hold slack at the slow and fast Liberty corners, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.1299 |  |  |  |  | routed logic |
+| Same flow: routing and DRC violations of the routed block (`flow_violations`) | at most 0 violations | 0 |  |  |  |  | routed logic |
+| Input-referred noise, stretch (`input_noise_stretch`) | at most 60 nA rms (stretch) | 42.69 | 42.24 | 37.56 | 43.6 | 49.05 | extracted |
+| Q factor at 1 uA peak-to-peak, PRBS-15 on the lane model (`q_at_1uapp`) | at least 7 (stretch) | 11.19 | 11.49 | 12.94 | 10.56 | 9.469 | model |
+| PA output common mode against the replica limiter inverter's switching point, magnitude (`la_cm`) | at most 50 mV | 1.808 | 1.466 | 3.824 | 1.399 | 2.03 | extracted |
+| Phase margin of the PA common-mode loop (`pm_cm`) | at least 45 deg | 65.48 | 83 | 77.95 | 51.95 | 64.64 | extracted |
+| Damping of the main TIA loop, from its closed-loop transimpedance: \|H(0)\| / (2 \|H\|) where the phase has turned by 90 deg (`tia_damping`) | 0.65 to 0.85 | 0.7168 |  |  |  |  | extracted |
+| Damping of the dummy TIA loop, same measure (`tia_damping_dummy`) | 0.65 to 0.85 | 0.7123 |  |  |  |  | extracted |
+| Comparator filter settled within 4 mV of its final value from the rails, by the deciding edge, before the search samples (`comp_settle`) | at most 375 ns | 274 | 324 | 324 | 224 | 224 | schematic |
+| Start-up settles before rst_n may be released, 0.7 us after VDD and ibias are valid (`startup_before_reset`) | at most 0.7 us | 0.4961 | 0.5681 | 0.523 | 0.4238 | 0.4678 | extracted |
+| done is high when the light switches from 1010 to PRBS-7 (`lane_done`) | at least 1 | 1 | 1 | 1 | 1 | 1 | extracted |
+| StrongARM comparator input offset in the lane, from a clocked bisection through the first limiter stage, sigma over fixed-seed mismatch samples (`comp_offset_sigma`) | at most 2 mV, sigma of 30 samples | 1.325 |  |  |  |  | extracted |
+| Main TIA supply current on a 1010 light at code 24, 200 ns transient average (`current_tia_main`) | at most 0.7 mA | 0.5007 |  |  |  |  | schematic |
+| Dummy TIA supply current, same bench (`current_tia_dummy`) | at most 0.7 mA | 0.5009 |  |  |  |  | schematic |
+| Post amplifier supply current with its common-mode loop and replica inverter, same bench (`current_pa`) | at most 0.5 mA | 0.3271 |  |  |  |  | schematic |
+| Limiter supply current, three stages, same bench (`current_la`) | at most 0.8 mA | 0.5894 |  |  |  |  | schematic |
+| Lane model's input noise, its post-amplifier output over the model's transimpedance, against the transistors' .noise figure of the same corner, error magnitude (`model_noise`) | at most 10 % | 0.844 | 0.5181 | 0.9569 | 1.534 | 2.963 | model and extracted |
+| Offset DAC bit currents against their binary weights of the mean LSB from code 63, largest error over the six bits, magnitude (`dac_weight_error`) | at most 0.5 LSB | 0.0002938 | 0.0013 | 0.001878 | 0.0001478 | 0.0001896 | schematic |
+
+The drawn core's own row, in its own configuration:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Main TIA loop phase margin on the core alone, with the bench's own bias into vbn and vbp (`core_tia_phase_margin`) | at least 60 deg | 71.05 | 69.64 | 68.74 | 72.29 | 72.38 | extracted |
+
+Two crossings of the ranges, kept as corners of a small configuration with the rows that they
+once broke (`doc/crossings.md`):
+
+| Row | Limit | ff_cold_high_rc | ss_cold_high_vdd | Source |
+|---|---|---|---|---|
+| Phase margin of the PA common-mode loop (`pm_cm`) | at least 45 deg | 52.45 | 55.6 | extracted |
+| Comparator filter settled within 4 mV of its final value from the rails, by the deciding edge, before the search samples (`comp_settle`) | at most 375 ns | 324 | 324 | schematic |
+
+Before calibration the input offset reaches 1.82 uA (ff_hot); after it, the search at dc on the
+transistors leaves at most 0.342 uA (ff_hot) and the model's search 0.388 uA (ss_cold), and the
+row judges the larger of the two. The lane's final code for the 6 uA average is 22 to 25 over the
+corners, against 24 at nominal.
+
+## Curves
+
+The plots are drawn by `doc/plots.py` (`make plots`) from the run folders of the clean-clone
+run of `.ci/run` on commit d9edc84, and the drawn core by `layout/plot.py` (`make layout-plot`)
+from the GDS that `make gds` draws at the same commit.
+
+![Differential transimpedance at the five corners](transimpedance.png)
+
+Differential transimpedance from the photodiode's current to the post amplifier's output, on the
+extracted core, with the DAC at code 24 and 6 uA of average light (the `ac` bench).
+
+![Input-referred noise density at the five corners](input_noise.png)
+
+Input-referred noise current density of the same bench (`.noise`, referred to iph). Flicker noise
+dominates below a few MHz, the floor lies near 1.5 pA/sqrt(Hz), and the density rises toward
+1 GHz, where the TIA's gain falls.
+
+![Eye of the transistor lane at tt](eye_lane_tt.png)
+
+dout of the whole lane on transistors at tt after its calibration, over the 254 PRBS-7 bits that
+the `lane` bench compares, each bit drawn centred in a window of 2 UI.
+
+![Eye of the lane model at tt, PRBS-15](eye_model_tt.png)
+
+The lane model's post-amplifier output at tt on PRBS-15 at 1 uA peak-to-peak with its input
+noise (the `eye_long` bench), 3000 bits drawn about the eye's centre. The model's noise is an
+estimate from `.noise`, since ngspice's devices are silent in a transient.
+
+![Offset before and after calibration over the mismatch samples](offset.png)
+
+Input offset of each of the 30 mismatch samples at every corner, before calibration (from the
+transistors) and after it (the larger of the search at dc on the transistors and the model's
+search), joined sample by sample (the `offset` bench).
+
+![The drawn core](core_layout.png)
+
+The core: main TIA (west), post amplifier, dummy TIA (east), the capacitor strip below
+(`doc/layout.md`).
 
 ## Changes from the published receiver
 
@@ -21,19 +206,6 @@ Chapter II, section 2.2, and why.
 | Offset cancellation | digital integrator with a 5-bit resistor DAC, running continuously | successive-approximation search at start-up over a 6-bit current DAC at the TIA input, then held | the lane is DC coupled and the average photocurrent is fixed by the line code, so one search suffices and no loop acts during data |
 | Comparator | StrongARM against a common-mode level | StrongARM between the filtered outputs of the first limiter stage, deciding on the falling clock edge, with an 80 um lvt input pair | the filtered difference carries the duty cycle even when that stage limits, and the pair sets the offset (1.3 mV sigma in the lane) |
 | Core layout | not described for this part | main TIA, PA and dummy TIA drawn by one Magic script, the dummy the main's mirror image about the PA's axis, the PA pair common-centroid with end dummies (`doc/layout.md`) | the dummy must see the main TIA's surroundings for its output to stay the main's zero-signal level |
-
-## Operating rules
-
-- The core's ports cms and cmr lie side by side inside the core and are joined by the lane; keep
-  that wire short, as the common-mode loop's margin falls with its capacitance (`doc/layout.md`).
-- Keep the PA's outputs away from the TIA's input: 0.57 fF between outp and iin takes the main
-  loop's damping at tt from 0.717 to 0.632 (`doc/failures.md`).
-
-- rst_n must stay low for at least 0.7 us after VDD and ibias are valid. The search then ends
-  within 2.8 us, and done rises.
-- The light must carry a 1010 pattern from the release of rst_n until done rises.
-- ibias is 20 uA into the lane. vbn, vbp and vbd are derived from it inside the lane, so the TIA
-  and PA currents and the DAC's LSB follow the bench reference.
 
 ## Lane model
 
