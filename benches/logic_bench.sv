@@ -167,7 +167,7 @@ module logic_bench;
       // the lane model's own bit currents give the expected code
       expected = search(AVERAGE - lane.I_PATH, lane.I_BIT5, lane.I_BIT4, lane.I_BIT3,
                         lane.I_BIT2, lane.I_BIT1, lane.I_BIT0);
-      if (expected != (case_side(k) > 0 ? STEP : STEP - 1 < 0 ? 0 : STEP - 1))
+      if (expected != (case_side(k) > 0 ? STEP : STEP - 1))
         fail(k, $sformatf("the case expects code %0d, not the step it was built on", expected));
 
       #(RELEASE_NS);

@@ -110,8 +110,8 @@ def eye_lane(specs, out):
     print(f"read {run}")
     columns = read_wrdata(run / "lane_out.txt")
     time, dout = columns["time"], columns["v(dout)"]
-    count, errors, eye_ui = measure(time, dout, columns.get("v(doutb)"), START, UI, BITS, None, LATENCY_MAX)
     threshold = 0.5 * dout.max()
+    count, errors, eye_ui = measure(time, dout, columns.get("v(doutb)"), START, UI, BITS, threshold, LATENCY_MAX)
 
     # every compared bit centred in its own 2 UI window
     centre, shift, _ = eye_centre(time, dout, threshold, START, UI, BITS, LATENCY_MAX)
@@ -144,7 +144,8 @@ def eye_model(specs, out):
     record = samples.ravel()
     sent = np.arange(EYE_SKIP + 1, min(bits.size - best["lag"] - 2, EYE_SKIP + 1 + EYE_TRACES))
     window = np.arange(-phases, phases + 1)
-    traces = record[((sent + best["lag"]) * phases + best["phase"])[:, None] + window]
+    first = (sent + best["lag"]) * phases + best["phase"]
+    traces = record[first[:, None] + window]
 
     # the largest Q lies late in the bit, so the window is moved to the eye's centre, half a UI
     # after the mean crossing of the edges into the bit, rising and falling alike
@@ -157,7 +158,7 @@ def eye_model(specs, out):
             raise PlotError(f"{run}: the mean {'rising' if level else 'falling'} edge crosses {found.size} times")
         entries.append(found[0])
     move = int(round((np.mean(entries) + 0.5) * phases))
-    traces = 1e3 * record[((sent + best["lag"]) * phases + best["phase"] + move)[:, None] + window]
+    traces = 1e3 * record[(first + move)[:, None] + window]
 
     figure, axes = plt.subplots(figsize=(8, 5))
     axes.plot(window / phases, traces.T, color="tab:blue", alpha=0.03, linewidth=0.8)

@@ -77,8 +77,6 @@ def limit(row):
 
 def worst(row, found):
     """The corner's value, or the worst sample against the row's limit."""
-    if len(found) == 1:
-        return found[0]
     return min(found) if "min" in row and "max" not in row else max(found)
 
 
