@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {la_stage, pseudo-differential inverter stage with diode and cross-coupled loads
-1.62 to 1.98 V, 0.2 mA at tt, switching near 0.875 V
+1.62 to 1.98 V, 0.22 mA at tt, switching near 0.81 V
 every device on the outn side is matched to its twin on the outp side} -700 -420 0 0 0.3 0.3 {}
 T {nrd and nrs are the models' own 0.14 / W on every fet. The symbols' 0.29 / W
 would about double the source and drain resistance and change the circuit.} -700 -250 0 0 0.2 0.2 {}
@@ -20,7 +20,7 @@ C {opin.sym} -560 120 0 0 {name=p4 lab=outn}
 C {iopin.sym} -560 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -560 200 0 0 {name=p6 lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=m_mnp W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=m_mnp W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 20 170 20 150 {}
 C {lab_pin.sym} 20 150 0 1 {name=l1 lab=outn}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=inp}
@@ -28,7 +28,8 @@ N 20 200 110 200 {}
 C {lab_pin.sym} 110 200 0 1 {name=l3 lab=VSS}
 N 20 230 20 250 {}
 C {lab_pin.sym} 20 250 0 1 {name=l4 lab=VSS}
-T {main inverter, three stages draw 0.6 mA against the 0.8 mA budget, matched to m_mnn} 200 180 0 0 0.2 0.2 {}
+T {main inverter, lvt: with nfet_01v8 Vtn + |Vtp| is 1.70 V at ss, -40 C, above the 1.62 V supply, and the stage
+works in weak inversion. Three stages draw 0.67 mA at tt against the 0.8 mA budget. Matched to m_mnn} 200 180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=m_mpp W=1.4 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 20 -30 20 -50 {}
@@ -38,9 +39,10 @@ N 20 0 110 0 {}
 C {lab_pin.sym} 110 0 0 1 {name=l7 lab=VDD}
 N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=l8 lab=outn}
-T {twice m_mnp, switches near 0.875 V, matched to m_mpn} 200 -20 0 0 0.2 0.2 {}
+T {twice m_mnp, switches near 0.81 V at tt, matched to m_mpn. pfet_01v8 at 0.15 um: pfet_01v8_lvt starts
+at 0.35 um, and at the same W/L its gate area would slow the stage three to four times} 200 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=m_mnn W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=m_mnn W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 170 1120 150 {}
 C {lab_pin.sym} 1120 150 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 1080 200 0 0 {name=l10 lab=inn}
@@ -60,7 +62,7 @@ N 1120 30 1120 50 {}
 C {lab_pin.sym} 1120 50 0 1 {name=l16 lab=outp}
 T {matched to m_mpp} 1300 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 650 0 0 {name=m_dnp_top W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 650 0 0 {name=m_dnp_top W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 620 1120 600 {}
 C {lab_pin.sym} 1120 600 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 1080 650 0 0 {name=l18 lab=outp}
@@ -71,7 +73,7 @@ C {lab_pin.sym} 1120 700 0 1 {name=l20 lab=vdnp}
 T {diode-connected inverter holds the common mode at the switching point,
 0.7/0.3 with m_dnp_bot, half the main nfet's W/L, matched to m_dnn_top} 1300 630 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=m_dnp_bot W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 800 0 0 {name=m_dnp_bot W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 770 1120 750 {}
 C {lab_pin.sym} 1120 750 0 1 {name=l21 lab=vdnp}
 C {lab_pin.sym} 1080 800 0 0 {name=l22 lab=outp}
@@ -91,7 +93,7 @@ N 1120 480 1120 500 {}
 C {lab_pin.sym} 1120 500 0 1 {name=l28 lab=outp}
 T {half the main pfet, matched to m_dpn} 1300 430 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=m_dnn_top W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 650 0 0 {name=m_dnn_top W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 20 620 20 600 {}
 C {lab_pin.sym} 20 600 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} -20 650 0 0 {name=l30 lab=outn}
@@ -101,7 +103,7 @@ N 20 680 20 700 {}
 C {lab_pin.sym} 20 700 0 1 {name=l32 lab=vdnn}
 T {matched to m_dnp_top} 200 630 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=m_dnn_bot W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=m_dnn_bot W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 20 770 20 750 {}
 C {lab_pin.sym} 20 750 0 1 {name=l33 lab=vdnn}
 C {lab_pin.sym} -20 800 0 0 {name=l34 lab=outn}
@@ -121,7 +123,7 @@ N 20 480 20 500 {}
 C {lab_pin.sym} 20 500 0 1 {name=l40 lab=outn}
 T {matched to m_dpp} 200 430 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1250 0 0 {name=m_xnp_top W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1250 0 0 {name=m_xnp_top W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 1220 1120 1200 {}
 C {lab_pin.sym} 1120 1200 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 1080 1250 0 0 {name=l42 lab=outn}
@@ -132,7 +134,7 @@ C {lab_pin.sym} 1120 1300 0 1 {name=l44 lab=vxnp}
 T {cross-coupled inverter cancels most of the diodes' differential load,
 0.49/0.3 with m_xnp_bot, 0.7 of the diode to stay clear of latching, matched to m_xnn_top} 1300 1230 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1400 0 0 {name=m_xnp_bot W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1400 0 0 {name=m_xnp_bot W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 1370 1120 1350 {}
 C {lab_pin.sym} 1120 1350 0 1 {name=l45 lab=vxnp}
 C {lab_pin.sym} 1080 1400 0 0 {name=l46 lab=outn}
@@ -152,7 +154,7 @@ N 1120 1080 1120 1100 {}
 C {lab_pin.sym} 1120 1100 0 1 {name=l52 lab=outp}
 T {0.7 of the diode pfet, matched to m_xpn} 1300 1030 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=m_xnn_top W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1250 0 0 {name=m_xnn_top W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 20 1220 20 1200 {}
 C {lab_pin.sym} 20 1200 0 1 {name=l53 lab=outn}
 C {lab_pin.sym} -20 1250 0 0 {name=l54 lab=outp}
@@ -162,7 +164,7 @@ N 20 1280 20 1300 {}
 C {lab_pin.sym} 20 1300 0 1 {name=l56 lab=vxnn}
 T {matched to m_xnp_top} 200 1230 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=m_xnn_bot W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=m_xnn_bot W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 20 1370 20 1350 {}
 C {lab_pin.sym} 20 1350 0 1 {name=l57 lab=vxnn}
 C {lab_pin.sym} -20 1400 0 0 {name=l58 lab=outp}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {pa, lvt pair with resistor loads, tail trimmed by a common-mode loop to a replica limiter inverter
-1.62 to 1.98 V, 0.33 mA at tt with its replica and common-mode amplifier
-common-mode loop phase margin 72 deg at tt and 60 deg at ff_cold, 45 deg at least} -700 -440 0 0 0.3 0.3 {}
+1.62 to 1.98 V, 0.35 mA at tt with its replica and common-mode amplifier
+common-mode loop phase margin 45 deg at least} -700 -440 0 0 0.3 0.3 {}
 T {nrd and nrs are the models' own 0.14 / W on every fet. The symbols' 0.29 / W
 would about double the source and drain resistance and change the circuit.} -700 -250 0 0 0.2 0.2 {}
 C {ipin.sym} -540 0 0 0 {name=p1 lab=inp}
@@ -57,7 +57,7 @@ N 20 600 110 600 {}
 C {lab_pin.sym} 110 600 0 1 {name=l14 lab=VSS}
 T {matched to r_lp} 200 580 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=m_tail W=20 L=0.5 nf=4 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=m_tail W=80 L=0.25 nf=16 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 770 20 750 {}
 C {lab_pin.sym} 20 750 0 1 {name=l15 lab=vtail}
 C {lab_pin.sym} -20 800 0 0 {name=l16 lab=vbn}
@@ -65,9 +65,10 @@ N 20 800 110 800 {}
 C {lab_pin.sym} 110 800 0 1 {name=l17 lab=VSS}
 N 20 830 20 850 {}
 C {lab_pin.sym} 20 850 0 1 {name=l18 lab=VSS}
-T {tail, 0.2 mA fixed from vbn} 200 780 0 0 0.2 0.2 {}
+T {tail, about 0.15 mA fixed from vbn, ten times bias's mn_ref. Wide and short for a Vdsat near 0.09 V,
+so that it keeps about 0.1 V of margin at ff, 85 C with an 11 uA light, where the tail sits at 0.18 V} 200 780 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=m_trim W=20 L=0.5 nf=4 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=m_trim W=80 L=0.25 nf=16 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 970 20 950 {}
 C {lab_pin.sym} 20 950 0 1 {name=l19 lab=vtail}
 C {lab_pin.sym} -20 1000 0 0 {name=l20 lab=vcmfb}
@@ -75,7 +76,7 @@ N 20 1000 110 1000 {}
 C {lab_pin.sym} 110 1000 0 1 {name=l21 lab=VSS}
 N 20 1030 20 1050 {}
 C {lab_pin.sym} 20 1050 0 1 {name=l22 lab=VSS}
-T {about 0.1 mA more from the common-mode loop, same device as m_tail} 200 980 0 0 0.2 0.2 {}
+T {0.1 to 0.3 mA more from the common-mode loop, same device as m_tail for the same margin} 200 980 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 0 1200 2 0 {name=r_sp W=0.35 L=40 model=res_high_po}
 N 0 1170 0 1150 {}
@@ -95,7 +96,7 @@ N 20 1400 110 1400 {}
 C {lab_pin.sym} 110 1400 0 1 {name=l28 lab=VSS}
 T {matched to r_sp} 200 1380 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=m_repn W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=m_repn W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 -30 1120 -50 {}
 C {lab_pin.sym} 1120 -50 0 1 {name=l29 lab=vsw}
 C {lab_pin.sym} 1080 0 0 0 {name=l30 lab=vsw}
@@ -104,7 +105,7 @@ C {lab_pin.sym} 1210 0 0 1 {name=l31 lab=VSS}
 N 1120 30 1120 50 {}
 C {lab_pin.sym} 1120 50 0 1 {name=l32 lab=VSS}
 T {replica of the limiter's main inverter, input tied to output, gives its switching point
-same size and orientation as m_mnp in la_stage} 1300 -20 0 0 0.2 0.2 {}
+same size, device and orientation as m_mnp in la_stage, lvt as it is} 1300 -20 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=m_repp W=1.4 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 170 1120 150 {}
@@ -116,7 +117,7 @@ N 1120 230 1120 250 {}
 C {lab_pin.sym} 1120 250 0 1 {name=l36 lab=vsw}
 T {replica pfet, same size and orientation as m_mpp in la_stage} 1300 180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=m_cmp W=2 L=0.5 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 400 0 0 {name=m_cmp W=3 L=0.5 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 370 1120 350 {}
 C {lab_pin.sym} 1120 350 0 1 {name=l37 lab=vmir}
 C {lab_pin.sym} 1080 400 0 0 {name=l38 lab=cmr}
@@ -124,9 +125,11 @@ N 1120 400 1210 400 {}
 C {lab_pin.sym} 1210 400 0 1 {name=l39 lab=VSS}
 N 1120 430 1120 450 {}
 C {lab_pin.sym} 1120 450 0 1 {name=l40 lab=vcmtail}
-T {common-mode amplifier, cmr high raises vcmfb and so the tail current, matched pair} 1300 380 0 0 0.2 0.2 {}
+T {common-mode amplifier, cmr high raises vcmfb and so the tail current, matched pair.
+lvt, because its inputs sit at the replica's 0.72 V at ss, -40 C, 1.62 V. At 3 um the gate
+load on the sense resistors keeps the loop's margin, at 2 um its tail would have 20 mV} 1300 380 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=m_cmn W=2 L=0.5 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 600 0 0 {name=m_cmn W=3 L=0.5 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 570 1120 550 {}
 C {lab_pin.sym} 1120 550 0 1 {name=l41 lab=vcmfb}
 C {lab_pin.sym} 1080 600 0 0 {name=l42 lab=vsw}
@@ -156,7 +159,7 @@ N 1120 1030 1120 1050 {}
 C {lab_pin.sym} 1120 1050 0 1 {name=l52 lab=vcmfb}
 T {matched to m_cmld} 1300 980 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=m_cmtail W=2 L=0.5 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=m_cmtail W=2 L=0.25 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 1120 1170 1120 1150 {}
 C {lab_pin.sym} 1120 1150 0 1 {name=l53 lab=vcmtail}
 C {lab_pin.sym} 1080 1200 0 0 {name=l54 lab=vbn}
@@ -164,7 +167,7 @@ N 1120 1200 1210 1200 {}
 C {lab_pin.sym} 1210 1200 0 1 {name=l55 lab=VSS}
 N 1120 1230 1120 1250 {}
 C {lab_pin.sym} 1120 1250 0 1 {name=l56 lab=VSS}
-T {common-mode amplifier tail from vbn} 1300 1180 0 0 0.2 0.2 {}
+T {common-mode amplifier tail from vbn, 3 to 4 uA, low so that the pair's Vgs leaves it 60 mV at ss_cold} 1300 1180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1400 0 0 {name=c_cm W=15.5 L=15.5 MF=1 model=cap_mim_m3_1}
 N 1100 1370 1100 1350 {}
