@@ -13,8 +13,9 @@ from PIL import Image
 
 # the eye readers are modules of the project root, which is not on the path of a script in doc/
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from eye.lane_eye import EyeError, crossings, eye_centre, measure, read_columns, read_wrdata
+from eye.lane_eye import crossings, eye_centre, measure, read_wrdata
 from eye.q_factor import q_factor, read_samples
+from eye.wrdata import EyeError, read_columns
 
 CORNER_ORDER = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 OFFSET_LIMIT_UA = 0.6

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eye.lane_eye import EyeError, read_columns
+from eye.wrdata import EyeError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]

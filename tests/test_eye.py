@@ -19,8 +19,9 @@ RAMP = 60e-12
 JITTER = [0.1, -0.1, 0.04, -0.07, 0.0]
 
 
-def waveform(delay, offsets=None, rise=0.0, fall=0.0, flip=None, prbs_bits=300):
-    """Breakpoints of an NRZ dout for the lane's light, with per-transition offsets and edge shifts in UI."""
+def waveform(delay, offsets=None, rise=0.0, fall=0.0, flip=None, prbs_bits=300, ramp=RAMP, step=None):
+    """Breakpoints of an NRZ dout for the lane's light, with per-transition offsets and edge shifts in UI,
+    or its samples every step seconds from 0 s when step is given."""
     bits = light_bits(prbs_bits)
     if flip is not None:
         bits[len(bits) - prbs_bits + flip] ^= 1
@@ -33,11 +34,14 @@ def waveform(delay, offsets=None, rise=0.0, fall=0.0, flip=None, prbs_bits=300):
         if offsets is not None:
             shift += offsets[transition % len(offsets)]
         centre = k * UI + delay + shift * UI
-        time += [centre - RAMP / 2, centre + RAMP / 2]
+        time += [centre - ramp / 2, centre + ramp / 2]
         level += [VDD * bits[k - 1], VDD * bits[k]]
         transition += 1
     time.append(len(bits) * UI + 20e-9)
     level.append(VDD * bits[-1])
+    if step is not None:
+        grid = np.arange(0.0, time[-1], step)
+        return grid, np.interp(grid, time, level)
     return np.array(time), np.array(level)
 
 
@@ -93,6 +97,25 @@ def test_edges_outside_compared_bits_ignored():
     offsets = [0.0] * 1849 + [0.0] * inside + [-0.3] * 200
     offsets[1845:1849] = [0.3] * 4
     assert measure(*waveform(9.5e-9, offsets)) == (254, 0, pytest.approx(1.0, abs=1e-6))
+
+
+def test_edges_before_start_ignored():
+    # training edges half a UI off the data's grid would set the edge phase and split the eye
+    offsets = [0.5] * 1849 + JITTER * 100
+    assert measure(*waveform(3.3e-9, offsets)) == (254, 0, pytest.approx(0.8, abs=1e-3))
+
+
+def test_off_grid_samples_slow_edges():
+    # 360 ps edges sampled every 37 ps; at VDD / 4 rising edges cross 90 ps early and falling ones 90 ps late
+    time, dout = waveform(3.3e-9, ramp=360e-12, step=37e-12)
+    assert measure(time, dout, threshold=VDD / 4) == (254, 0, pytest.approx(0.91, abs=1e-3))
+
+
+def test_centre_away_from_edge_phase():
+    # rising edges 0.1 UI late and one in ten 0.5 UI late: the eye spans 0.5 to 1 UI, its centre 0.2 UI past
+    # half a UI after the edge phase, so a correction of the wrong sign samples before the late edges
+    time, dout = waveform(3.3e-9, [0.0] * 19 + [0.4], rise=0.1)
+    assert measure(time, dout) == (254, 0, pytest.approx(0.5, abs=1e-3))
 
 
 # order of values
@@ -163,28 +186,33 @@ def test_missing_file_fails(tmp_path):
 
 
 def bad_records(tmp_path):
+    """Bad records, each with the message it must give."""
     time, dout = waveform(3.3e-9)
     good = write_wrdata(tmp_path / "good.txt", time, dout).read_text().splitlines()
     keep = time < 3e-6
-    yield "empty", ""
-    yield "header only", good[0] + "\n"
-    yield "garbled entry", "\n".join(good[:50] + [" 1.0e-09  abc"] + good[50:]) + "\n"
-    yield "ragged row", "\n".join(good[:50] + [" 1.0e-09"] + good[50:]) + "\n"
-    yield "no dout column", "\n".join(["time v(out)"] + good[1:]) + "\n"
-    yield "no header", "\n".join(good[1:]) + "\n"
-    yield "nan", "\n".join(good[:50] + [" 1.0e-09  nan"] + good[50:]) + "\n"
-    yield "ends before start", write_wrdata(tmp_path / "short.txt", time[keep], dout[keep]).read_text()
-    yield "cut mid row", "\n".join(good[:-1]) + "\n" + good[-1][:12]
-    yield "no crossings", write_wrdata(tmp_path / "flat.txt", time, np.full(time.size, VDD)).read_text()
+    short = write_wrdata(tmp_path / "short.txt", time[keep], dout[keep]).read_text()
+    flat = write_wrdata(tmp_path / "flat.txt", time, np.full(time.size, VDD)).read_text()
+    yield "empty", "", "no header and data rows"
+    yield "header only", good[0] + "\n", "no header and data rows"
+    yield "garbled entry", "\n".join(good[:50] + [" 1.0e-09  abc"] + good[50:]) + "\n", "entry is not a number"
+    yield "ragged row", "\n".join(good[:50] + [" 1.0e-09"] + good[50:]) + "\n", "1 entries, the header has 2"
+    yield "no dout column", "\n".join(["time v(out)"] + good[1:]) + "\n", "header must start with time"
+    yield "no header", "\n".join(good[1:]) + "\n", "header must start with time"
+    # a nan where time still rises, and time running backwards with no nan
+    yield "nan", "\n".join(good[:50] + [good[50].split()[0] + "  nan"] + good[51:]) + "\n", "holds nan or inf"
+    yield "time backwards", "\n".join(good[:50] + [good[51], good[50]] + good[52:]) + "\n", "time runs backwards"
+    yield "ends before start", short, "before the start"
+    yield "cut mid row", "\n".join(good[:-1]) + "\n" + good[-1][:12], "1 entries, the header has 2"
+    yield "no crossings", flat, "never crosses"
 
 
 def test_bad_records_fail(tmp_path, capsys):
-    for name, text in bad_records(tmp_path):
+    for name, text, message in bad_records(tmp_path):
         path = tmp_path / "bad.txt"
         path.write_text(text)
         assert main([str(path)]) != 0, name
         out, err = capsys.readouterr()
-        assert out == "" and err.startswith("lane_eye:"), name
+        assert out == "" and err.startswith("lane_eye:") and message in err, name
 
 
 def test_stuck_low_raises():

@@ -35,6 +35,9 @@ wrdata lane_out.txt v(dout) v(doutb)
 and the sign-off script runs `python3 -m eye.lane_eye lane_out.txt` from the project root.
 A relative file name is taken in `$SIGNOFF_DIR` when that variable is set, and in the current
 folder otherwise. The module runs with `-m` only, so the project root must be the current folder.
+The columns are read by `read_columns` in `eye/wrdata.py`, which the lane model (`model/lane.py`)
+and `doc/plots.py` use for their wrdata files too; `eye.lane_eye` then asks for `time` first and
+`v(dout)` among them, and for time that never runs backwards.
 
 The threshold crossings of `dout` after the start give the edge phase on the bit grid (circular
 mean). A first sampling half a UI after that phase finds the lane delay in whole bits, as the
