@@ -1,4 +1,12 @@
-from model.lane import ModelError, bandwidth, bandwidth_error_pct, block_runs, command, figures, ngspice, prepared_deck, run_folder, show, simulate
+import numpy as np
+
+from model.lane import (BENCH_DEFAULTS, NOISE_BAND, ModelError, bandwidth, bandwidth_error_pct, block_runs, command,
+                        figures, ngspice, prepared_deck, record_band_power, run_folder, show, simulate,
+                        transistor_band_noise)
+
+NOISE_POINTS = 100000
+# 200 ns at 20 ps, so the bins lie 5 MHz apart and both band edges fall on one
+NOISE_SEGMENT = 10000
 
 
 def main():
@@ -12,20 +20,24 @@ def main():
 
     model_hz, model_ohm = bandwidth(folder, parameters)
 
-    # noise alone at the balance point, referred back to the input by the model's own transimpedance
-    settings = {"MODE": "noise", "I_BALANCE": parameters["I_PATH"], "NOISE_POINTS": 100000}
-    noise, _ = simulate(folder, parameters, settings, noise=True, log="model_noise.log")
-    if "noise_rms_v" not in noise:
-        raise ModelError("the model's noise run printed no noise_rms_v")
-    model_noise_na = 1e9 * noise["noise_rms_v"] / model_ohm
+    # noise over the band alone, the transistors' from their .noise, the model's from its record at the balance point
+    transistor_na = 1e9 * transistor_band_noise(folder)
+    settings = {"MODE": "noise", "I_BALANCE": parameters["I_PATH"], "NOISE_POINTS": NOISE_POINTS}
+    simulate(folder, parameters, settings, noise=True, log="model_noise.log")
+    record = np.loadtxt(folder / BENCH_DEFAULTS["NOISE_FILE"], ndmin=1)
+    if record.size != NOISE_POINTS:
+        raise ModelError(f"the model's noise record holds {record.size} points, not {NOISE_POINTS}")
+    dt = 1e-9 * BENCH_DEFAULTS["DT_BENCH_NS"]
+    model_na = 1e9 * np.sqrt(record_band_power(record, dt, *NOISE_BAND, NOISE_SEGMENT)) / model_ohm
 
     show({
         "bw_transistor_mhz": measured["bw_mhz"],
         "bw_model_mhz": model_hz / 1e6,
         "bw_error_pct": bandwidth_error_pct(model_hz, 1e6 * measured["bw_mhz"]),
         "in_rms_na": printed["in_rms_na"],
-        "in_rms_model_na": model_noise_na,
-        "noise_error_pct": abs(100 * (model_noise_na - printed["in_rms_na"]) / printed["in_rms_na"]),
+        "in_band_transistor_na": transistor_na,
+        "in_band_model_na": model_na,
+        "noise_error_pct": abs(100 * (model_na - transistor_na) / transistor_na),
         "model_r_f_kohm": parameters["R_F"] / 1e3,
         "model_f_n_mhz": parameters["F_N"] / 1e6,
         "model_zeta": parameters["ZETA"],

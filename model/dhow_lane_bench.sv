@@ -73,20 +73,18 @@ module dhow_lane_bench;
     $display("step_points = %0d", STEP_POINTS);
   endtask
 
-  // post amplifier's output at the balance point, noise alone
+  // post amplifier's output at the balance point, noise alone, at every model step
   task automatic run_noise();
-    real sum, square;
+    integer file;
     iph = I_BALANCE;
     #(100.0);
-    sum = 0.0;
-    square = 0.0;
+    file = $fopen(NOISE_FILE, "w");
     repeat (NOISE_POINTS) begin
       #(DT_BENCH_NS);
-      sum = sum + lane.v_pa;
-      square = square + lane.v_pa * lane.v_pa;
+      $fwrite(file, "%.9e\n", lane.v_pa);
     end
-    $display("noise_mean_v = %.9e", sum / NOISE_POINTS);
-    $display("noise_rms_v = %.9e", $sqrt(square / NOISE_POINTS - (sum / NOISE_POINTS) ** 2));
+    $fclose(file);
+    $display("noise_points = %0d", NOISE_POINTS);
   endtask
 
   // 1010 from the start, rst_n released at 800 ns, the search done by the switch

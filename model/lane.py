@@ -19,6 +19,7 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 F_MID = 1e6
+NOISE_BAND = (1e7, 1e9)
 
 
 class ModelError(Exception):
@@ -253,7 +254,7 @@ def fit(folder, printed):
         parameters[f"I_BIT{bit}"] = 1e-6 * printed[f"dac_bit{bit}_ua"]
     parameters["I_HALF"] = 1e-6 * printed["dac_half_ua"]
 
-    # input noise: onoise over the transimpedance, white plus f^2 fitted from 10 MHz to 1 GHz;
+    # input noise: onoise over the transimpedance, white plus f^2 fitted over the noise band;
     # a mismatch sample's block runs leave it out, and its model runs without noise
     if not (folder / "noise_output.txt").exists():
         parameters["S_WHITE"] = parameters["S_SLOPE"] = 0.0
@@ -261,7 +262,7 @@ def fit(folder, printed):
     noise = read_columns(folder / "noise_output.txt")
     transfer = np.abs(np.interp(noise["frequency"], path["frequency"], np.abs(post)))
     density = (noise["onoise_spectrum"] / transfer) ** 2
-    band = (noise["frequency"] >= 1e7) & (noise["frequency"] <= 1e9)
+    band = (noise["frequency"] >= NOISE_BAND[0]) & (noise["frequency"] <= NOISE_BAND[1])
     scale = np.median(density[band])
     squared = (noise["frequency"][band] / 1e9) ** 2
     basis = np.column_stack([np.ones(band.sum()), squared]) * scale / density[band, None]
@@ -274,6 +275,7 @@ def fit(folder, printed):
 BENCH_DEFAULTS = {
     "MODE": "step", "DT_BENCH_NS": 0.02, "AVERAGE": 6e-6, "SWING": 10e-6, "I_BALANCE": 0.0,
     "STEP_A": 1e-7, "STEP_POINTS": 20000, "STEP_FILE": "model_step.txt", "NOISE_POINTS": 100000,
+    "NOISE_FILE": "model_noise.txt",
     "RAMP_SPAN_A": 2e-6, "RAMP_NS": 400.0, "PHASES": 20, "PRBS_BITS": 32767, "EYE_FILE": "model_eye.txt",
 }
 
@@ -339,6 +341,62 @@ def bandwidth(folder, parameters):
     time = np.arange(impulse.size) * dt_ns * 1e-9
     response = np.abs(np.exp(-2j * np.pi * np.outer(frequency, time)) @ impulse)
     return crossing(frequency, response, response[0] / np.sqrt(2)), response[0]
+
+
+def band_power(frequency, density, low, high):
+    """Integral of a one-sided density from low to high, a power law between its points, as
+    ngspice integrates its own .noise output."""
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise ModelError(f"the density covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not {low:.3g} to {high:.3g} Hz")
+    if np.any(density <= 0):
+        raise ModelError("the density is not positive throughout")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate([[low], frequency[inside], [high]])
+    values = np.exp(np.interp(np.log(points), np.log(frequency), np.log(density)))
+    ratio = np.log(points[1:] / points[:-1])
+    power = np.log(values[1:] / values[:-1]) / ratio + 1
+    share = np.where(np.abs(power) > 1e-9, np.expm1(power * ratio) / np.where(power == 0, 1, power), ratio)
+    return float(np.sum(values[:-1] * points[:-1] * share))
+
+
+def welch(record, dt, segment):
+    """One-sided density of a sampled record by Welch's method: Hann windows of segment points,
+    overlapping by half, each segment less its mean."""
+    record = np.asarray(record, float)
+    if record.size < segment:
+        raise ModelError(f"a record of {record.size} points is shorter than one segment of {segment}")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(segment) / segment)
+    starts = range(0, record.size - segment + 1, segment // 2)
+    total = np.zeros(segment // 2 + 1)
+    for start in starts:
+        piece = record[start:start + segment]
+        total += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
+    density = 2 * dt * total / (len(starts) * np.sum(window ** 2))
+    density[0] /= 2
+    if segment % 2 == 0:
+        density[-1] /= 2
+    return np.fft.rfftfreq(segment, dt), density
+
+
+def record_band_power(record, dt, low, high, segment):
+    """Power of a sampled record from low to high, from its Welch density, linear between bins."""
+    frequency, density = welch(record, dt, segment)
+    if high > frequency[-1]:
+        raise ModelError(f"{high:.3g} Hz lies above the record's Nyquist frequency")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate([[low], frequency[inside], [high]])
+    return float(np.trapezoid(np.interp(points, frequency, density), points))
+
+
+def transistor_band_noise(folder):
+    """The transistors' input noise in A rms over the noise band: the output density of the block
+    runs' .noise, integrated over the band, over the midband transimpedance."""
+    path = read_columns(folder / "ac_path.txt")
+    transimpedance = abs(at(path["frequency"], complex_column(path, "pa"), F_MID))
+    noise = read_columns(folder / "noise_output.txt")
+    return np.sqrt(band_power(noise["frequency"], noise["onoise_spectrum"] ** 2, *NOISE_BAND)) / transimpedance
 
 
 def bandwidth_error_pct(model_hz, transistor_hz):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.lane import ModelError, bandwidth_error_pct, crossing, second_order
+from model.lane import ModelError, band_power, bandwidth_error_pct, crossing, record_band_power, second_order
 
 
 def test_bandwidth_error_is_a_magnitude():
@@ -36,3 +36,36 @@ def test_second_order_fit_finds_its_section(f_n, zeta):
     found_f, found_zeta = second_order(frequency, 1 / (1 + 2 * zeta * s + s ** 2))
     assert found_f == pytest.approx(f_n, rel=5e-3)
     assert found_zeta == pytest.approx(zeta, rel=5e-3)
+
+
+def test_band_power_of_power_laws():
+    frequency = np.logspace(3, 9, 121)
+    white = band_power(frequency, np.full(frequency.size, 4e-24), 1e7, 1e9) / 4e-24
+    rising = band_power(frequency, 1e-42 * frequency ** 2, 1e7, 1e9) / 1e-42
+    flicker = band_power(frequency, 1e-15 / frequency, 1e7, 1e9) / 1e-15
+    assert white == pytest.approx(0.99e9, rel=1e-9)
+    assert rising == pytest.approx((1e27 - 1e21) / 3, rel=1e-9)
+    assert flicker == pytest.approx(np.log(100), rel=1e-9)
+
+
+def test_band_power_needs_the_band():
+    frequency = np.logspace(3, 8, 101)
+    with pytest.raises(ModelError):
+        band_power(frequency, np.ones(frequency.size), 1e7, 1e9)
+
+
+def test_record_band_power_of_white_noise():
+    dt = 20e-12
+    density = 2.7e-24
+    record = np.random.default_rng(1).normal(0.0, np.sqrt(density / (2 * dt)), 1000000)
+    power = record_band_power(record, dt, 1e7, 1e9, 10000)
+    assert power / (density * 0.99e9) == pytest.approx(1.0, rel=0.02)
+
+
+def test_record_band_power_takes_only_the_band():
+    dt = 20e-12
+    time = np.arange(100000) * dt
+    inside = record_band_power(0.1 * np.sin(2 * np.pi * 300e6 * time), dt, 1e7, 1e9, 10000)
+    outside = record_band_power(0.1 * np.sin(2 * np.pi * 2e9 * time), dt, 1e7, 1e9, 10000)
+    assert inside / (0.1 ** 2 / 2) == pytest.approx(1.0, rel=1e-3)
+    assert outside < 1e-9 * inside

@@ -40,8 +40,30 @@ The input-referred density is the output noise of the lane's `.noise` run over i
 transimpedance at each frequency, and it is fitted from 10 MHz to 1 GHz with a white part and a
 part rising as f^2. Both are seeded Gaussian currents (`$dist_normal`): the white part has a
 variance of S_WHITE / (2 DT) a step, and the f^2 part is a difference of white noise over DT.
-Below 10 MHz the transistors' noise rises as flicker noise, about 8 % of the integrated power at
-tt; the model leaves it out, because a record of a few microseconds cannot show it anyway.
+Below 10 MHz the transistors' noise rises as flicker noise, which the model leaves out, because a
+record of a few microseconds cannot show it anyway.
+
+`model_check` compares the model's noise with the transistors' over the fitted band alone, 10 MHz
+to 1 GHz, and the reference is the transistors' `.noise`:
+
+| Figure | Taken from | Integrated over 10 MHz to 1 GHz | Referred to the input by |
+|---|---|---|---|
+| `in_band_transistor_na` | the output density of the block runs' `.noise` (`noise_output.txt`) | as a power law between its points, the way ngspice integrates `onoise_total` | the transistors' transimpedance at 1 MHz (`ac_path.txt`) |
+| `in_band_model_na` | the model bench's record of the post amplifier's output, 100000 points at 20 ps after 100 ns at the balance point (`model_noise.txt`) | Welch estimate, Hann windows of 10000 points (200 ns) overlapping by half, linear between its 5 MHz bins | the model's transimpedance at 1 MHz, from its step response |
+
+`noise_error_pct` is the magnitude of their difference in percent of `in_band_transistor_na`.
+Both band edges fall on a bin of the model's estimate.
+
+Over 1 kHz to 1 GHz the two would not compare like with like, because each carries power that
+the other lacks. In the run of the table below, 6.7 to 10.1 % of the transistors' power from
+1 kHz to 1 GHz lies below 10 MHz as flicker noise, and the model's record holds noise up to its
+Nyquist frequency of 25 GHz, where `.noise` stops at 1 GHz. At tt the model's whole record reads
+43.02 nA, of which 4.60 nA rms lies below 10 MHz and 11.54 nA rms above 1 GHz, against 41.16 nA
+in the band, and the transistors read 42.66 nA from 1 kHz and 40.90 nA in the band. Compared whole,
+the two out-of-band parts largely cancel.
+
+The model's band figure depends on its seed. With the parameters of that run at tt, scratch runs
+in Icarus with seeds 1 to 6 gave 40.49 to 41.34 nA.
 
 ## Parameters
 
@@ -56,7 +78,7 @@ runs, whose operating points then take a few dozen. In the block runs:
 |---|---|
 | ac at code 24 and a 6 uA average | the TIA's response (R_F at 1 MHz, then the second-order section closest to it from 10 MHz to its -6 dB point), the post amplifier's gain and -3 dB pole, the reference node's share of the main output |
 | ac from the dummy's input | the reference filter's corner |
-| `.noise` at that point (corners without mismatch) | the input-referred noise density and `in_rms_na`; the model's search in a mismatch sample runs without noise |
+| `.noise` at that point (corners without mismatch) | the output density (`noise_output.txt`), from which the input-referred density is fitted and the band figure taken, and `in_rms_na` from 1 kHz to 1 GHz; the model's search in a mismatch sample runs without noise |
 | eight operating points at a 6 uA average | the DAC's bit and half-cell currents into the TIA input, through an ammeter between the DAC and the input |
 | six operating points (mismatch samples) | the search at dc, deciding on the first limiter stage (`code_dc`) |
 | operating points at code 0 | the balance of the post amplifier (secant steps), of the first limiter stage (false position within 1 uA), and of the last stage (bisection, `offset_before_ua`) |
@@ -76,7 +98,7 @@ Nothing is kept between benches or runs.
 
 | Bench | Command | What the model does | Figures |
 |---|---|---|---|
-| `model_check` | `python3 -m model.check` | a 0.1 uA step at the balance point (10 ps steps) and 2 us of noise alone (20 ps steps), in Icarus; it also runs `benches/ac.sp` itself | `bw_error_pct` (magnitude, before any worst corner is chosen), `noise_error_pct` |
+| `model_check` | `python3 -m model.check` | a 0.1 uA step at the balance point (10 ps steps) and 2 us of noise alone (20 ps steps, written to `model_noise.txt`), in Icarus; it also runs `benches/ac.sp` itself | `bw_error_pct` (magnitude, before any worst corner is chosen), `noise_error_pct` (magnitude, over 10 MHz to 1 GHz against the transistors' `.noise`) |
 | `offset` | `python3 -m model.offset` | the search on 1010 at 1 and 11 uA without noise (100 ps steps), then dout's threshold on a ramp of 2 uA in 1 us, in Icarus | `offset_after_model_ua`; `offset_after_ua` is the larger of it and `offset_after_dc_ua` |
 | `eye_long` | `python3 -m model.eye_long` | the search and then PRBS-15 (x^15 + x^14 + 1) at 1 uA peak-to-peak about 6 uA, with noise, 20 ps steps, in Verilator | `q` and its levels, `cpu_s_per_bit` |
 | `logic` | `bash benches/logic.sh` | twelve searches on 1010 in one Icarus run, one model instance each, at the model's own default parameters except the path offset and a DAC a few hundredths of an LSB off its binary weights, without noise (100 ps steps) | `failures`, `unknown_outputs` |
@@ -101,7 +123,15 @@ over the bits it simulates, the training included.
   switched on at a 6 uA average carries 9.60 uA 30 ns after it switches on, 8.07 uA after
   100 ns and 7.65 uA after 400 ns, against 8.03 uA at dc. The transistor lane bench has this;
   the model does not.
-- Flicker noise below 10 MHz (about 8 % of the integrated power at tt).
+- Flicker noise below 10 MHz (6.7 to 10.1 % of the transistors' power from 1 kHz to 1 GHz at the
+  five corners, 8.1 % at tt, in the run of the table below). Its tail reaches into the fitted
+  band. At 10 MHz the fit lies 12 to 22 % below the transistors' input-referred density, yet
+  over the whole band the fit through the transistors' own transimpedance stays within 0.6 % of
+  their band figure.
+- A check of the noise above 1 GHz. `.noise` stops at 1 GHz, while the model's noise goes on
+  above it, its f^2 part rising into the path's roll-off. In the same run the model's record
+  holds 9.0 to 15.6 nA rms above 1 GHz, which no figure of the transistors checks, and the
+  eye's sigma on the model includes it.
 - The comparator's kickback under continuous clocking. The bisection decides out of reset; in a
   scratch run of one sample at ss_cold, the comparator's filtered input moved by about 0.9 mV
   between clocking at 5 and at 20 MHz.
@@ -111,16 +141,29 @@ over the bits it simulates, the training included.
 
 ## Agreement with the transistors
 
-From the clean-clone run of `.ci/run` on commit f117fc5. The transistors' bandwidth is the `ac`
-bench's, run by `model_check` itself; the noise is the `.noise` run of the block runs.
+Bandwidth and noise are from `signoff sim signoff/dhow_lane.toml model_check --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, run on commit 329a1a6 with the band-limited noise
+comparison of this document in the work tree. The transistors' bandwidth is the `ac` bench's,
+run by `model_check` itself. Both noise figures are over 10 MHz to 1 GHz, and the transistors'
+from 1 kHz (`in_rms_na`) is given beside them.
 
-| Corner | Bandwidth, transistors | Bandwidth, model | Error | Noise, `.noise` | Noise, model | Error | Q | Code | CPU a bit |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 459.4 MHz | 453.9 MHz | 1.21 % | 42.66 nA | 43.02 nA | 0.84 % | 11.19 | 23 | 0.12 ms |
-| ss_hot | 418.7 MHz | 417.3 MHz | 0.33 % | 42.20 nA | 42.41 nA | 0.52 % | 11.49 | 24 | 0.10 ms |
-| ss_cold | 461.0 MHz | 457.4 MHz | 0.78 % | 37.53 nA | 37.17 nA | 0.96 % | 12.94 | 25 | 0.09 ms |
-| ff_cold | 524.7 MHz | 515.1 MHz | 1.83 % | 43.56 nA | 44.23 nA | 1.53 % | 10.56 | 23 | 0.12 ms |
-| ff_hot | 487.7 MHz | 481.9 MHz | 1.19 % | 49.01 nA | 50.46 nA | 2.96 % | 9.47 | 22 | 0.13 ms |
+| Corner | Bandwidth, transistors | Bandwidth, model | Error | Noise from 1 kHz, `.noise` | Noise in the band, `.noise` | Noise in the band, model | Error |
+|---|---|---|---|---|---|---|---|
+| tt | 459.4 MHz | 453.9 MHz | 1.21 % | 42.66 nA | 40.90 nA | 41.16 nA | 0.65 % |
+| ss_hot | 418.7 MHz | 417.3 MHz | 0.33 % | 42.20 nA | 40.76 nA | 41.16 nA | 0.98 % |
+| ss_cold | 461.0 MHz | 457.4 MHz | 0.78 % | 37.53 nA | 35.73 nA | 35.83 nA | 0.29 % |
+| ff_cold | 524.7 MHz | 515.1 MHz | 1.83 % | 43.56 nA | 41.33 nA | 41.36 nA | 0.09 % |
+| ff_hot | 487.7 MHz | 481.9 MHz | 1.19 % | 49.01 nA | 47.32 nA | 47.68 nA | 0.77 % |
+
+The eye on the model is from the clean-clone run of `.ci/run` on commit f117fc5, every corner.
+
+| Corner | Q | Code | CPU a bit |
+|---|---|---|---|
+| tt | 11.19 | 23 | 0.12 ms |
+| ss_hot | 11.49 | 24 | 0.10 ms |
+| ss_cold | 12.94 | 25 | 0.09 ms |
+| ff_cold | 10.56 | 23 | 0.12 ms |
+| ff_hot | 9.47 | 22 | 0.13 ms |
 
 The code is the model's after its search on 1010 at 1 uA peak-to-peak about 6 uA, with noise.
 At 1 uA peak-to-peak the eye's levels are about 160 mV apart at the post amplifier's output, with
