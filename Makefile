@@ -1,5 +1,5 @@
 CONFIG := signoff/dhow_lane.toml
-TYPICAL_BENCHES := ac noise loop dc startup current comp_timing model_check lane
+TYPICAL_BENCHES := ac noise loop dc startup current comp_timing drift headroom model_check lane
 CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 SIZING_DENSITIES := 6u,8u,10u,12u,14u,16u,18u,20u,23u,26u,30u,35u,40u,50u
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)

@@ -22,8 +22,9 @@ C {ipin.sym} -540 120 0 0 {name=p9 lab=vbd}
 C {iopin.sym} -560 160 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -560 200 0 0 {name=p11 lab=VSS}
 
-T {bit switches, drain at iout
-a larger drop would push the units below 0.4 V into their knee} 0 -200 0 0 0.25 0.25 {}
+T {bit switches, gate at VDD, drain at iout. Where their gate drive is small they work as cascodes:
+at full scale the drop is 8 to 46 mV at tt and 0.22 to 0.31 V at ss, -40 C, 1.62 V, where the units
+still keep 0.37 V above their Vdsat (headroom bench)} 0 -200 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=sw5 W=1.68 L=0.15 nf=2 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 -30 20 -50 {}
@@ -33,7 +34,7 @@ N 20 0 110 0 {}
 C {lab_pin.sym} 110 0 0 1 {name=l3 lab=VSS}
 N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=l4 lab=vu5}
-T {8 uA at a 7 mV drop} 200 -20 0 0 0.2 0.2 {}
+T {8 uA, 37 mV at tt, 0.25 V at ss_cold} 200 -20 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=sw4 W=0.84 L=0.15 nf=2 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 170 20 150 {}
@@ -43,7 +44,7 @@ N 20 200 110 200 {}
 C {lab_pin.sym} 110 200 0 1 {name=l7 lab=VSS}
 N 20 230 20 250 {}
 C {lab_pin.sym} 20 250 0 1 {name=l8 lab=vu4}
-T {4 uA at a 7 mV drop} 200 180 0 0 0.2 0.2 {}
+T {4 uA, 46 mV at tt, 0.29 V at ss_cold} 200 180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=sw3 W=0.42 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 370 20 350 {}
@@ -53,7 +54,7 @@ N 20 400 110 400 {}
 C {lab_pin.sym} 110 400 0 1 {name=l11 lab=VSS}
 N 20 430 20 450 {}
 C {lab_pin.sym} 20 450 0 1 {name=l12 lab=vu3}
-T {2 uA at a 7 mV drop} 200 380 0 0 0.2 0.2 {}
+T {2 uA, 46 mV at tt, 0.31 V at ss_cold} 200 380 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=sw2 W=0.42 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 570 20 550 {}
@@ -63,7 +64,7 @@ N 20 600 110 600 {}
 C {lab_pin.sym} 110 600 0 1 {name=l15 lab=VSS}
 N 20 630 20 650 {}
 C {lab_pin.sym} 20 650 0 1 {name=l16 lab=vu2}
-T {1 uA, minimum width} 200 580 0 0 0.2 0.2 {}
+T {1 uA, minimum width, 26 mV at tt, 0.28 V at ss_cold} 200 580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=sw1 W=0.42 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 770 20 750 {}
@@ -73,7 +74,7 @@ N 20 800 110 800 {}
 C {lab_pin.sym} 110 800 0 1 {name=l19 lab=VSS}
 N 20 830 20 850 {}
 C {lab_pin.sym} 20 850 0 1 {name=l20 lab=vu1}
-T {0.5 uA, minimum width} 200 780 0 0 0.2 0.2 {}
+T {0.5 uA, minimum width, 14 mV at tt, 0.25 V at ss_cold} 200 780 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=sw0 W=0.42 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 970 20 950 {}
@@ -83,7 +84,7 @@ N 20 1000 110 1000 {}
 C {lab_pin.sym} 110 1000 0 1 {name=l23 lab=VSS}
 N 20 1030 20 1050 {}
 C {lab_pin.sym} 20 1050 0 1 {name=l24 lab=vu0}
-T {0.25 uA, minimum width} 200 980 0 0 0.2 0.2 {}
+T {0.25 uA, minimum width, 8 mV at tt, 0.22 V at ss_cold} 200 980 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=swh W=0.42 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 1170 20 1150 {}

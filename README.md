@@ -32,10 +32,10 @@ dominates the damping (`doc/tia_sizing.md`).
 | `tia` | `xschem/tia.sch` | nfet_01v8 common-source device (16 um), pfet current source from vbp, R_D and R_F (18.6 kOhm) of res_high_po, 20 fF at the output for the damping |
 | `pa` | `xschem/pa.sch` | nfet_01v8_lvt pair with 6.3 kOhm loads, tail trimmed by a common-mode loop to a replica limiter inverter |
 | `core` | `xschem/core.sch` | main and dummy TIA, the dummy's 100 fF MIM and DAC replica, a replica of the PA's input at the dummy's output, its RC filter, the PA |
-| `la_stage`, `la` | `xschem/la_stage.sch`, `xschem/la.sch` | three pseudo-differential inverter stages with diode and cross-coupled loads, 0.2 mA a stage |
+| `la_stage`, `la` | `xschem/la_stage.sch`, `xschem/la.sch` | three pseudo-differential inverter stages with diode and cross-coupled loads, lvt nfets and standard pfets, 0.22 mA a stage |
 | `dac` | `xschem/dac.sch` | 63 unit sinks of 0.25 uA and a half-LSB cell, each its own instance, with bit switches |
 | `comp` | `xschem/comp.sch` | two RC sections a side, StrongARM deciding on the falling clock edge, SR latch |
-| `bias` | `xschem/bias.sch` | the bench's 20 uA in, filtered vbn, vbp and vbd out |
+| `bias` | `xschem/bias.sch` | the bench's 20 uA straight into a bank of 80 DAC units, which gives vbd; vbp and vbn from copies of that bank, all filtered |
 | `offset_search` | `rtl/offset_search.sv` | the start-up search, run inside ngspice by `d_cosim` and Icarus (`spice/logic.spice`), and taken through the stock OpenROAD flow by `flow/run.sh` |
 | `dhow_lane_model` | `model/dhow_lane_model.sv` | real-number model of the lane around the same `offset_search`, with input noise (`doc/model.md`) |
 | `dhow_lane` | `spice/dhow_lane.spice` | the analog lane, with kit standard cells as clock buffer and output drivers |

@@ -242,3 +242,31 @@ wire into the reset synchroniser, which may then be of any length. rst_n now kee
 10 ns with `-ignore_clock_latency` in place of its recovery check, and has no removal check,
 because the synchroniser's first stage may go metastable on it. The bound, not the logic's own
 paths, now sets the flow's worst setup slack.
+
+## Wide long copies that the kit's bins do not cover
+
+The first copy for vbp was one device of 40 bank units, W = 16.8 um and L = 16 um with 40 fingers.
+Under ngspice's hsa compatibility mode, which the project's runs need, it stopped with "could not
+find a valid modelname": the bins are chosen by the total width, and at L = 16 um none reaches
+16.8 um. W = 3.36 um with 8 fingers was binned, but at ss and ff its current a finger differed
+from the single unit's by 4 %. Fix: the copy is eleven devices of W = 0.84 um, L = 4 um with two
+fingers each, about 20 uA, whose ratio to the bank stays within 3.6 to 3.7 units a finger over the
+corners. Their gate area is a twentieth of a copy made of L = 16 um units, so the bank still
+settles within the start-up budget: with 80 units of copy on ibias, start-up at ss_hot took
+0.62 us against the 0.7 us row.
+
+## Common-mode loop margin lost to a wider common-mode pair
+
+With the common-mode pair on nfet_01v8_lvt at W = 8 um, so that its tail kept 70 mV at ss,
+-40 C, 1.62 V, the PA common-mode loop's phase margin on the schematic fell to 23 deg at ff_cold
+and 41 deg at tt. Cause: the pair's gate capacitance on the sense resistors (about 57 kOhm)
+brings that node's pole towards the crossover, and the wider, shorter trim device raised the
+loop gain. Fix: the pair at W = 3 um and the common-mode tail at a quarter of the bias diode's
+width (3 to 4 uA), which gives 58 deg at ff_cold on the schematic and leaves the tail 67 mV.
+
+## A control variable named temp
+
+The drift bench first looped over its temperatures with `foreach temp ...`. Every pass printed
+"bad type given for option temp", which fails the bench. Cause: ngspice passes a control variable
+whose name is an option's to the simulator as that option, and the loop's string value is not a
+number. Fix: the loop variable is `heat`, and `option temp = $heat` sets the temperature.
