@@ -6,11 +6,12 @@
 # Floor plan, west to east: main TIA | r_sp | PA | r_sn | dummy TIA (the main's mirror image
 # about the PA's axis, x = 0). VDD rail on top (metal1, y = 47 to 48), VSS rail below the
 # devices (metal1 to metal3, y = 0 to 1), the MIM capacitors and r_ref in a strip under the VSS
-# rail, the capacitors' top plates reached on metal4. Ports: iin, fb on the west edge, iref,
-# fbd on the east edge, cms and cmr side by side inside the PA (the lane joins them; keeping
-# that wire short keeps the common-mode loop's margin), the rest on the north edge. Layers:
-# metal1 inside devices and the rails, metal2 straps and short wires, metal3 long verticals,
-# metal4 to the capacitors' top plates and for two wires that cross others.
+# rail, the capacitors' top plates reached on metal4. Ports: iin with fb beside it on the west
+# edge, iref with fbd on the east edge (the lane joins each pair), cms and cmr side by side
+# inside the PA (the lane joins them; keeping that wire short keeps the common-mode loop's
+# margin), the rest on the north edge. Layers: metal1 inside devices and the rails, metal2
+# straps and short wires, metal3 long verticals, metal4 to the capacitors' top plates, for the
+# cms line, and for VDD down the axis to the common-mode loads.
 
 set out [file normalize build/layout]
 file mkdir $out
@@ -63,10 +64,10 @@ proc label_port {name layer x y} {
 # in metal1 on the side `tie` (gt top, gb bottom); two cells that share a ring side tie it
 # once, as the ties' contacts would otherwise come too close at the shared corner. Gate pads
 # sit in a row above (gate row gt) and below (gb) the fingers; the rows named in `rows` are
-# strapped in metal1, and two rows are joined on the west side. D(name) keeps x, y, the
-# ring's bottom (rb), the strips' x and the rows' y. y is the ring's top (at top),
-# bottom (at bot) or the device's centre (at mid).
-proc mos {name type x y W L nf tie {rows gt} {at mid}} {
+# strapped in metal1, and two rows are joined on the side `join` (w or e). D(name) keeps x, y,
+# the ring's bottom (rb), the strips' x and middle (ym) and the rows' y. y is the ring's top
+# (at top), bottom (at bot) or the device's centre (at mid).
+proc mos {name type x y W L nf tie {rows gt} {at mid} {join w}} {
     set w [expr {double($W)/$nf}]
     # pads only on the rows in use (an unused pad is below metal1's minimum area)
     set tc [expr {"gt" in $rows || $rows eq ""}]
@@ -84,13 +85,17 @@ proc mos {name type x y W L nf tie {rows gt} {at mid}} {
     for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x - $nf*$p/2 + $i*$p}] }
     set gt [expr {$y + $hy - 0.51}]
     set gb [expr {$y - $hy + 0.51}]
-    set ::D($name) [dict create x $x y $y rb [expr {$y - $hy}] xs $xs gt $gt gb $gb]
+    # strips' middle: the strips end nearer the ring on a side without gate pads
+    set ym [expr {$y + (($bc ? 0.81 : 0.475) - ($tc ? 0.81 : 0.475))/2}]
+    set ::D($name) [dict create x $x y $y rb [expr {$y - $hy}] xs $xs gt $gt gb $gb ym $ym]
     set xa [lindex $xs 0]
     set xb [lindex $xs end]
     foreach r $rows { hw metal1 [expr {$xa+0.1}] [expr {$xb-0.1}] [dict get $::D($name) $r] 0.23 }
     if {[llength $rows] == 2} {
-        foreach r {gt gb} { hw metal1 [expr {$xa-0.575}] [expr {$xa+0.1}] [dict get $::D($name) $r] 0.23 }
-        vw metal1 [expr {$xa-0.45}] [expr {$gb-0.115}] [expr {$gt+0.115}] 0.25
+        set s [expr {$join eq "e" ? -1 : 1}]
+        set xj [expr {$join eq "e" ? $xb : $xa}]
+        foreach r {gt gb} { hw metal1 [expr {$xj-$s*0.575}] [expr {$xj+$s*0.1}] [dict get $::D($name) $r] 0.23 }
+        vw metal1 [expr {$xj-$s*0.45}] [expr {$gb-0.115}] [expr {$gt+0.115}] 0.25
     }
 }
 proc dv {name key} { return [dict get $::D($name) $key] }
@@ -132,7 +137,9 @@ load tia -silent
 units microns
 snap internal
 
-# R_F 0.69 x 38.2 um and R_D 0.69 x 20 um (tia schematic), bodies vertical beside the devices
+# R_F 0.69 x 38.2 um and R_D 0.69 x 20 um (tia schematic), bodies vertical beside the devices.
+# R_F's top pad is fb, level with the input device and beside the in exit, so that the lane
+# joins fb to in over a short wire; its bottom pad is out.
 res r_f res_high_po_0p69 1.2 1.4 38.2 1
 res r_d res_high_po_0p69 3.6 [expr {47.95 - 2*(19.84/2 + 2.725)}] 20
 # source 45/0.3 in 15 fingers, its ring tied into the VDD rail at y = 47.1
@@ -142,31 +149,54 @@ mos m_in nfet_01v8 10.6 41.55 16 0.15 8 gb {gt gb} top
 # c_comp 3.1 x 3.1 um below the input device
 cap c_comp 11.0 34.8 3.1 3.1
 
-# out: drains of both devices, R_F's top, R_D's bottom, c_comp's top plate; to the cell edge
+# out: drains of both devices, R_D's bottom, c_comp's top plate, and R_F's bottom pad on the
+# metal2 vertical at x = 3.6 in R_D's column; to the cell edge
 set yd 43.75
-strap m_src odd $yd 1.2 17.0
-strap m_in odd 40.3
-vw metal2 10.6 40.3 $yd 0.4
-via via1 [rv r_f x] $yd
-vw metal2 [rv r_d x] [rv r_d bot] $yd
+strap m_src odd $yd [rv r_d x] 17.0
+strap m_in odd 40.5
+vw metal2 10.6 40.5 $yd 0.4
+via via1 [rv r_f x] [rv r_f bot]
+hw metal2 [expr {[rv r_f x]-0.15}] [rv r_d x] [rv r_f bot]
+vw metal2 [rv r_d x] [expr {[rv r_f bot]-0.15}] $yd
 via via1 [rv r_d x] [rv r_d bot]
 stack 10.6 42.0 2 4
 vw metal4 10.6 [cv c_comp y] 42.0 0.4
 # VDD: sources up to the rail
 foreach x [strap m_src even 45.75] { vw metal2 $x 45.75 47.1 0.26 ; via via1 $x 47.1 }
-# VSS: sources and the input device's ring down the vertical at x = 13, which also takes
-# c_comp's bottom plate; R_F's ring into the rail
-strap m_in even 39.2 {} 13.0
-vw metal2 13.0 0.4 39.33 0.3
-via via1 13.0 0.5
+
+# VSS: the input device's sources on a 1.2 um strap, then down a 1.2 um column at x = 14.5 to
+# the rail, both in metal2 and metal3. The column takes c_comp's bottom plate, 1.35 um clear
+# of the MiM plate, and the device's ring.
+set ys 39.45
+set xr 14.5
+set sources {}
+for {set i 0} {$i < [llength [dv m_in xs]]} {incr i 2} { lappend sources [lindex [dv m_in xs] $i] }
+foreach x $sources {
+    foreach dy {-0.43 0 0.43} { via via1 $x [expr {$ys + $dy}] }
+}
+foreach m {metal2 metal3} {
+    rect $m [expr {[lindex $sources 0] - 0.165}] [expr {$ys - 0.6}] [expr {$xr + 0.6}] [expr {$ys + 0.6}]
+    rect $m [expr {$xr - 0.6}] 0 [expr {$xr + 0.6}] [expr {$ys + 0.6}]
+}
+foreach x [lrange $sources 0 end-1] { via via2 [expr {$x + 0.48}] $ys }
+for {set y 1.5} {$y < $ys - 0.8} {set y [expr {$y + 1.0}]} {
+    foreach dx {-0.3 0.3} { via via2 [expr {$xr + $dx}] $y }
+}
 via via1 13.0 [dv m_in rb]
-via via2 13.0 [cv c_comp y]
+hw metal2 13.0 $xr [dv m_in rb] 0.26
+# R_F's ring into the rail
 rect metal1 0.6 0.9 1.8 1.45
+
 # in: gate rows out to the west edge on metal3
 set xj [expr {[lindex [dv m_in xs] 0] - 0.45}]
 hw metal1 6.0 $xj [dv m_in y] 0.23
 stack 6.1 [dv m_in y] 1 3
 hw metal3 0 6.1 [dv m_in y] 0.3
+# fb: R_F's top pad down on metal3 to the west edge, 0.8 um above in
+set yfb [expr {[dv m_in y] + 0.8}]
+stack [rv r_f x] [rv r_f top] 1 3
+vw metal3 [rv r_f x] $yfb [rv r_f top]
+hw metal3 0 [expr {[rv r_f x] + 0.15}] $yfb
 # vbp: gate row out to the east, up to the vbp line at y = 48.6
 hw metal1 [expr {[lindex [dv m_src xs] end] - 0.1}] 16.35 [dv m_src gt] 0.23
 via via1 16.2 [dv m_src gt]
@@ -213,66 +243,102 @@ hw metal2 -10.4 10.4 22.5 0.26 ;# vtail
 # the ring under the pair into the VSS rail at both ends
 foreach x {-11.57 11.57} { vw metal1 $x 0.9 20.7 0.4 }
 
-# Tail 20/0.5 and trim 20/0.5 in four fingers each, under the pair
-mos m_tail nfet_01v8 -2.4 20.2 20 0.5 4 gb gt top
-mos m_trim nfet_01v8 2.4 20.2 20 0.5 4 gb gt top
+# Tail and trim 80/0.25 um in 16 fingers each under the pair, mirror images about the axis.
+# At L = 0.25 the generator alternates the gate pads between the rows, so both rows are
+# strapped, joined on the outer side. Sources to the rings at the outer ends, and the rings
+# into the VSS rail there.
+mos m_tail nfet_01v8 -5.14 20.2 80 0.25 16 gb {gt gb} top w
+mos m_trim nfet_01v8 5.14 20.2 80 0.25 16 gb {gt gb} top e
 strap m_tail odd 18.6 {} 0
 strap m_trim odd 18.6 0 {}
 strap m_tail even 15.3 {} 0
 strap m_trim even 15.3 0 {}
 set yt [dv m_tail rb]
 foreach x [list [lindex [dv m_tail xs] 0] [lindex [dv m_trim xs] end]] { vw metal2 $x $yt 15.3 0.26 ; via via1 $x $yt }
-foreach x {-3.0 3.0} { vw metal1 $x 0.9 $yt 0.6 }
+foreach x {-9.5 9.5} { vw metal1 $x 0.9 $yt 0.6 }
 # vtail up to the pair's track
 via via2 0 18.6
 vw metal3 0 18.6 22.5 0.3
 via via2 0 22.5
-# gates: tail to vbn on the west, trim to vcmfb on the east
 set yg [dv m_tail gt]
-set xvbn -5.15
-hw metal1 [expr {$xvbn-0.15}] [expr {[lindex [dv m_tail xs] 0] + 0.1}] $yg 0.23
-hw metal1 [expr {[lindex [dv m_trim xs] end] - 0.1}] [expr {-$xvbn+0.15}] $yg 0.23
-via via1 $xvbn $yg
-stack [expr {-$xvbn}] $yg 1 4
 
-# Common-mode amplifier, 2/0.5 um devices beside the tail: m_cmp (cmr) and m_cmtail on the
-# west, m_cmn (vsw) and the replica inverter's nfet on the east
-mos m_cmp nfet_01v8 -8.85 19.9 2 0.5 1 gb gt top
-mos m_cmtail nfet_01v8 -6.25 19.9 2 0.5 1 gb gt top
-mos m_cmn nfet_01v8 6.25 19.9 2 0.5 1 gb gt top
-mos m_repn nfet_01v8 8.85 19.9 0.7 0.15 1 gb gt top
+# Common-mode amplifier and replica inverter, compact under the tail so that vmir, vcmfb and
+# vsw stay short: the nfets in a row aligned at y = 4, m_cmtail under the vbn line, the matched
+# pair m_cmp and m_cmn on either side of the axis in the same orientation, the replica nfet
+# further east; above them the matched loads m_cmld and m_cmlo sharing a ring on the axis,
+# and the replica pfet over its nfet.
+set yn 4.0
+set yp 8.86
+mos m_cmtail nfet_01v8 -5.15 $yn 2 0.25 1 gb gt bot
+mos m_cmp nfet_01v8_lvt -1.215 $yn 3 0.5 1 gb gb bot
+mos m_cmn nfet_01v8_lvt 1.215 $yn 3 0.5 1 gb gb bot
+mos m_repn nfet_01v8_lvt 7.55 $yn 0.7 0.15 1 gb gt bot
+mos m_cmld pfet_01v8 -0.965 $yp 2 0.5 1 gt gt bot
+mos m_cmlo pfet_01v8 0.965 $yp 2 0.5 1 "" gt bot
+mos m_repp pfet_01v8 7.55 $yp 1.4 0.15 1 gt gt bot
 proc src {n} { return [lindex [dv $n xs] 0] }
 proc drn {n} { return [lindex [dv $n xs] 1] }
-# vcmtail: cmp and cmn sources, cmtail drain
-foreach x [list [src m_cmp] [drn m_cmtail] [src m_cmn]] { via via1 $x 17.45 }
-hw metal2 [expr {[src m_cmp]-0.165}] [expr {[src m_cmn]+0.165}] 17.45 0.26
-# sources of cmtail and of the replica nfet straight down to their rings; rings to the rail
-foreach {n ytop} {m_cmtail 17.2 m_repn 18.5} {
-    rect metal1 [expr {[src $n]-0.115}] [dv $n rb] [expr {[src $n]+0.115}] $ytop
+# nfet rings into the VSS rail, the pair's on the sides that face each other; the sources of
+# cmtail and of the replica nfet straight down to their rings
+foreach {n dx} {m_cmtail 0 m_cmp 0.6 m_cmn -0.6 m_repn 0} {
+    vw metal1 [expr {[dv $n x] + $dx}] 0.9 [dv $n rb] 0.4
 }
-foreach n {m_cmp m_cmtail m_cmn m_repn} { vw metal1 [dv $n x] 0.9 [dv $n rb] 0.4 }
-# vbn: the tail gate to the cmtail gate, and up to the north edge
-via via1 [dv m_cmtail x] [dv m_cmtail gt]
-rect metal2 [expr {[dv m_cmtail x]-0.165}] [expr {[dv m_cmtail gt]-0.13}] [expr {$xvbn+0.165}] [expr {$yg+0.13}]
-via via2 $xvbn $yg
-vw metal3 $xvbn $yg 49.5
-# cmr: the cmp gate west, then down beside cms, so that the common-mode sense wire, which
+foreach n {m_cmtail m_repn} {
+    rect metal1 [expr {[src $n]-0.115}] [dv $n rb] [expr {[src $n]+0.115}] [dv $n ym]
+}
+# VDD: the loads' and replica pfet's sources and rings on metal2, from the metal4 line that
+# comes down the axis from the VDD rail
+set yv [expr {2*[dv m_cmld y] - [dv m_cmld rb]}]
+set yr [expr {2*[dv m_repp y] - [dv m_repp rb]}]
+foreach n {m_cmld m_cmlo} { via via1 [src $n] 11.2 ; vw metal2 [src $n] 11.2 $yv 0.26 }
+hw metal2 [expr {[src m_cmld]-0.165}] [expr {[src m_cmlo]+0.165}] $yv 0.26
+via via1 [dv m_cmld x] $yv
+via via1 [src m_repp] 10.6
+vw metal2 [src m_repp] 10.6 $yr 0.26
+stack [dv m_repp x] $yr 1 4
+stack 0 $yv 2 4
+vw metal4 0 $yv 47.5
+hw metal4 -0.15 [expr {[dv m_repp x]+0.3}] $yv
+vw metal4 [dv m_repp x] $yr $yv 0.6
+stack 0 47.5 1 4
+# vcmtail: cmp and cmn sources, cmtail drain
+foreach x [list [drn m_cmtail] [src m_cmp] [src m_cmn]] { via via1 $x 5.6 }
+hw metal2 [expr {[drn m_cmtail]-0.165}] [expr {[src m_cmn]+0.165}] 5.6 0.26
+# vbn: the tail's gate row and the cmtail gate on the metal3 line up to the north edge
+set xvbn [dv m_cmtail x]
+stack $xvbn $yg 1 3
+stack $xvbn [dv m_cmtail gt] 1 3
+vw metal3 $xvbn [dv m_cmtail gt] 49.5
+# cmr: the cmp gate pad is the port, beside cms, so that the common-mode sense wire, which
 # the lane closes from cms to cmr, stays short on this high-impedance node
-set xcmr -10.2
-via via1 [dv m_cmp x] [dv m_cmp gt]
-hw metal2 [expr {$xcmr-0.15}] [dv m_cmp x] [dv m_cmp gt] 0.26
-via via2 $xcmr [dv m_cmp gt]
-vw metal3 $xcmr 4.0 [dv m_cmp gt]
-# vmir from the cmp drain, vcmfb from the cmn drain, both up on metal4
-stack [drn m_cmp] 18.55 1 4
-stack [drn m_cmn] 18.55 1 4
-rect metal4 [expr {-$xvbn-0.15}] 18.4 [expr {[drn m_cmn]+0.15}] [expr {$yg+0.15}]
-# vsw: cmn gate and the replica nfet's gate and drain in metal1, up on metal3
-set xvsw 7.55
-hw metal1 [dv m_cmn x] [dv m_repn x] [dv m_cmn gt] 0.23
-rect metal1 [expr {[drn m_repn]-0.115}] 18.9 [expr {[drn m_repn]+0.115}] [expr {[dv m_repn gt]+0.115}]
-stack $xvsw [dv m_cmn gt] 1 3
-vw metal3 $xvsw [dv m_cmn gt] 44.95 0.3
+set xcmr [dv m_cmp x]
+stack $xcmr [dv m_cmp gb] 1 3
+# vmir: cmp drain up to the cmld drain on metal2, cmld gate and drain, cmlo gate
+via via1 [drn m_cmp] 7.2
+via via1 [drn m_cmld] 9.8
+rect metal2 [expr {[drn m_cmp]-0.165}] 7.07 [expr {[drn m_cmld]+0.165}] 9.93
+rect metal1 [expr {[drn m_cmld]-0.255}] [dv m_cmld ym] [expr {[drn m_cmld]+0.115}] [expr {[dv m_cmld gt]+0.115}]
+hw metal1 [dv m_cmld x] [dv m_cmlo x] [dv m_cmld gt] 0.23
+# vcmfb: cmn drain, cmlo drain and the trim's lower gate row on metal2; down to c_cm on
+# metal3 under the cms line, then metal4
+set xfb [drn m_cmn]
+via via1 $xfb 7.2
+via via1 [drn m_cmlo] 9.8
+via via1 [drn m_cmlo] [dv m_trim gb]
+rect metal2 [expr {[drn m_cmlo]-0.165}] 7.07 [expr {$xfb+0.165}] [expr {[dv m_trim gb]+0.13}]
+via via2 $xfb 7.2
+vw metal3 $xfb 2.2 7.2
+via via3 $xfb 2.2
+vw metal4 $xfb -1.65 2.2
+# vsw: cmn gate east on metal2 to the replica's drains, each drain joined to its gate
+via via1 [dv m_cmn x] [dv m_cmn gb]
+hw metal2 [dv m_cmn x] [expr {[drn m_repn]+0.165}] [dv m_cmn gb] 0.26
+via via1 [drn m_repn] [dv m_repn ym]
+via via1 [drn m_repp] 9.5
+vw metal2 [drn m_repn] [expr {[dv m_cmn gb]-0.13}] 9.63 0.33
+foreach n {m_repn m_repp} {
+    rect metal1 [expr {[drn $n]-0.115}] [dv $n ym] [expr {[drn $n]+0.115}] [expr {[dv $n gt]+0.115}]
+}
 
 # Loads 0.69 x 12.2 um from the VDD rail
 res r_lp res_high_po_0p69 -1.5 [expr {47.95 - 2*(12.04/2 + 2.725)}] 12.2
@@ -294,39 +360,16 @@ hw metal2 1.5 14.15 $yl 0.26
 vw metal3 14.0 25.7 49.5
 foreach y [list 25.7 $yl] { via via2 14.0 $y }
 stack 14.0 [rv r_sn top] 1 3
-# cms: bottom pads joined, a short stub up beside cmr
-foreach x {-14.0 14.0} { via via1 $x [rv r_sp bot] }
-hw metal2 -14.15 14.15 [rv r_sp bot] 0.26
-via via2 -11.0 [rv r_sp bot]
-vw metal3 -11.0 [rv r_sp bot] 4.5
+# cms: bottom pads joined on metal4, a short stub on metal3 up beside cmr
+foreach x {-14.0 14.0} { stack $x [rv r_sp bot] 1 4 }
+hw metal4 -14.15 14.15 [rv r_sp bot] 0.3
+set xcms [expr {$xcmr - 0.8}]
+via via3 $xcms [rv r_sp bot]
+vw metal3 $xcms [rv r_sp bot] 4.5
 
-# Common-mode loads 2/0.5 um and the replica inverter's pfet, rings tied into the VDD rail
-mos m_cmld pfet_01v8 -8.6 47.1 2 0.5 1 gt gt top
-mos m_cmlo pfet_01v8 -6.67 47.1 2 0.5 1 "" gt top
-mos m_repp pfet_01v8 8.6 47.1 1.4 0.15 1 gt gt top
-foreach n {m_cmld m_cmlo m_repp} {
-    set xs0 [lindex [dv $n xs] 0]
-    via via1 $xs0 45.9
-    vw metal2 $xs0 45.9 47.1 0.26
-    via via1 $xs0 47.1
-}
-# vmir: cmld gate and drain, cmlo gate
-hw metal1 -8.895 -6.375 [dv m_cmld gt] 0.23
-rect metal1 -8.46 46.2 -8.09 [expr {[dv m_cmld gt]+0.115}]
-stack -8.205 44.6 1 4
-vw metal4 -8.205 18.55 44.6
-# vcmfb: cmlo drain, across on metal4 to the vertical over cmn's drain
-stack -6.275 44.6 1 4
-vw metal4 -6.275 43.0 44.6
-hw metal4 -6.425 [expr {[drn m_cmn]+0.15}] 43.0
-vw metal4 [drn m_cmn] -1.65 43.15
-# vsw: the replica pfet's gate and drain, from the metal3 vertical
-rect metal1 8.705 46.2 8.935 [expr {[dv m_repp gt]+0.115}]
-stack 8.82 44.95 1 3
-hw metal3 [expr {$xvsw-0.15}] 8.97 44.95
 # inner nets, labelled for the extraction's net names
-label_net vcmfb metal4 [drn m_cmn] 30.0
-label_net vmir metal4 -8.205 30.0
+label_net vcmfb metal4 $xfb 2.0
+label_net vmir metal2 [drn m_cmp] 8.5
 
 # ---------------------------------------------------------------------------------------------
 # The core: both TIAs about the PA's axis, rails, the capacitor strip, the wires between the
@@ -374,9 +417,8 @@ via via3 28.4 39.765
 vw metal4 28.4 -3.5 39.765
 hw metal4 28.25 38.65 -1.3
 vw metal4 38.5 -3.0 -1.3
-# vcmfb to c_cm
-hw metal4 3.85 [expr {6.645+0.15}] -1.5
-vw metal4 4.0 -3.5 -1.35
+# vcmfb down into c_cm's top plate
+vw metal4 $xfb -3.5 -1.5
 
 # capacitor strip under the VSS rail; bottom plates joined to the rail in metal3
 cap c_cm -3.0 -10.75 15.5 15.5
@@ -401,16 +443,16 @@ label_net vtia_dummy metal3 16.5 30.0
 label_net vref metal4 18.0 10.0
 # two nets inside the PA that the dc bench probes, under the names that the flat extraction
 # gives them (xpa/vsw becomes xpa_vsw), so that they keep them under a layout fault too
-label_net xpa_vsw metal3 7.55 30.0
+label_net xpa_vsw metal2 [drn m_repn] 7.5
 label_net xpa_vtail metal3 0 20.5
 label_port iin metal3 -34.4 39.765
-label_port fb metal1 -33.3 3.05
+label_port fb metal3 -34.35 $yfb
 label_port iref metal3 34.4 39.765
-label_port fbd metal1 33.3 3.05
+label_port fbd metal3 34.35 $yfb
 label_port outp metal3 -14.0 49.35
 label_port outn metal3 14.0 49.35
-label_port cms metal3 -11.0 4.3
-label_port cmr metal3 -10.2 4.3
+label_port cms metal3 $xcms 4.3
+label_port cmr metal3 $xcmr 4.3
 label_port vbn metal3 -5.15 49.35
 label_port vbp metal2 0 48.6
 label_port VDD metal1 0 47.5

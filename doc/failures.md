@@ -270,3 +270,15 @@ The drift bench first looped over its temperatures with `foreach temp ...`. Ever
 "bad type given for option temp", which fails the bench. Cause: ngspice passes a control variable
 whose name is an option's to the simulator as that option, and the loop's string value is not a
 number. Fix: the loop variable is `heat`, and `option temp = $heat` sets the temperature.
+
+## Common-mode loop margin with the wide tail
+
+With the PA devices of ddbaa7a first drawn, the common-mode loop had 47.6 deg at ff_cold
+against 57.8 deg on the schematic and the row's 45. Cause: the wide tail and trim took the
+place of the common-mode amplifier, which moved under them, while its loads stayed at the VDD
+rail, so vmir ran 33 um on metal4 (6.4 fF); the cms line and the sense resistors' heads carry
+another 4 fF on the high-impedance sense node. Fix: the common-mode loads and the replica pfet
+sit above the common-mode nfets under the tail, cmr is the pair's gate pad beside cms, and the
+cms line is on metal4. vmir is 2.9 fF and the margin 49.7 deg at ff_cold (`loop` on the
+extraction, `doc/layout.md`). Not fixed further: the cms line spans the 28 um between r_sp and
+r_sn, which flank the input pair.

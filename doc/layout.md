@@ -18,9 +18,25 @@ under it lies the strip of MIM capacitors (c_cm, c_pa_replica, c_pd_dummy, c_dac
 with r_ref, their top plates reached on metal4 and their bottom plates joined to the VSS rail in
 metal3. The core is 77.5 um by 85.3 um; signoff gives 6615 um2 for its area.
 
+In each TIA, R_F runs along the outer edge with fb at its top pad, level with the input device
+and beside the in exit, and out reaches its bottom pad on a metal2 vertical in R_D's column,
+3.6 um from the cell's outer edge. R_D hangs from the VDD rail beside R_F. The source device sits under the VDD rail, the input
+device below it and c_comp below that. The input device's sources are collected on a 1.2 um
+strap over the device and run down a 1.2 um column 14.5 um from the cell's outer edge to the
+VSS rail, both in metal2 and metal3, with via2 every 1 um along the column. The column also
+takes c_comp's bottom plate and the device's ring.
+
+In the PA, the input pair sits in the middle with its loads r_lp and r_ln above it, hanging from
+the VDD rail, and the tail and trim devices under it. Under those lies the common-mode
+amplifier with the replica inverter: the nfets in a row with their rings from y = 4 um, and the
+common-mode loads and the replica pfet above them, so that vmir, vcmfb and vsw stay within a
+few micrometres. A metal4 line down the PA's axis brings VDD to those pfets. The sense
+resistors r_sp and r_sn flank the PA, and their bottom pads are joined by the cms line on
+metal4 at y = 3.05 um.
+
 Layers: metal1 inside the devices and in the rails, metal2 for the source, drain and gate straps
-and short wires, metal3 for long verticals, metal4 for the wires to the capacitors' top plates
-and two that cross others (vmir, vcmfb).
+and short wires, metal3 for long verticals and the port exits, metal4 for the wires to the
+capacitors' top plates, the cms line and VDD down the PA's axis.
 
 ## Matching
 
@@ -28,12 +44,23 @@ and two that cross others (vmir, vcmfb).
   B A (A = m_inp, B = m_inn), so that both devices have their centroid on the PA's axis, with a
   shorted dummy unit at each end. Neighbouring units share their guard ring. Gates, drains and
   the common source are collected on metal2 tracks over the row.
+- **Tail and trim.** m_tail and m_trim (80/0.25 um in 16 fingers each) are mirror images about
+  the PA's axis, the tail on the west. At L = 0.25 um the generator alternates the gate pads
+  between the rows above and below the fingers, so both rows are strapped and joined on each
+  device's outer side. Their drains meet on one metal2 strap at the axis, where vtail rises on
+  metal3 to the pair; their sources reach their rings at the outer ends, where the rings are
+  tied into the VSS rail.
+- **Common-mode amplifier.** m_cmp and m_cmn (3/0.5 um lvt) sit on either side of the axis in
+  the same orientation, each in its own ring tied to the rail on the side facing the other, and
+  the loads m_cmld and m_cmlo sit above them in the same way, sharing a ring on the axis. Each
+  pair device's drain carries a metal2 strap up to its load (vmir on m_cmp's side, vcmfb on
+  m_cmn's), so both see the same wiring.
 - **The two TIAs.** One cell `tia`, placed as drawn for the main TIA and as its mirror image
   about the PA's axis for the dummy, so the two R_F resistors (0.69 x 38.2 um), the input and
-  source devices, R_D and c_comp are the same shapes in mirrored surroundings. The wires from
-  each TIA's output to the PA side are drawn alike on both sides (metal2 to x = +-16.5, metal3
-  down to y = 21.2). Below that the main's goes on to the PA's inn track and the dummy's on metal4
-  to r_ref and c_pa_replica.
+  source devices, R_D, c_comp and the source returns are the same shapes in mirrored
+  surroundings. The wires from each TIA's output to the PA side are drawn alike on both sides
+  (metal2 to x = +-16.5, metal3 down to y = 21.2). Below that the main's goes on to the PA's inn
+  track and the dummy's on metal4 to r_ref and c_pa_replica.
 - **The 100 fF capacitors.** The core holds one: c_pd_dummy, the replica of the photodiode on the
   dummy's input. The main TIA's 100 fF is the photodiode itself, outside the core, so there is no
   second capacitor to match it in shape; the dummy's input wire carries a metal4 line to the
@@ -47,16 +74,18 @@ Every port is labelled on metal in the top cell.
 
 | Port | Layer | Where |
 |---|---|---|
-| iin, fb | metal3, metal1 | west edge: the main TIA's input exit, and R_F's bottom pad |
-| iref, fbd | metal3, metal1 | east edge, mirrored |
+| iin, fb | metal3 | west edge: the main TIA's input exit at y = 39.77, and fb from R_F's top pad 0.8 um above it |
+| iref, fbd | metal3 | east edge, mirrored |
 | outp, outn, vbn | metal3 | north edge, at x = -14, +14 and -5.15 |
 | vbp | metal2 | the line along the north edge, over the VDD rail |
-| cms, cmr | metal3 | side by side inside the PA at (-11.0, 4.3) and (-10.2, 4.3) |
+| cms, cmr | metal3 | side by side inside the PA at (-2.02, 4.3) and (-1.22, 4.3), cmr on m_cmp's gate pad |
 | VDD, VSS | metal1 | the rails |
 
 cms and cmr sit together because the lane joins them (the common-mode sense closes on the
 common-mode amplifier's input), and that node is high-impedance: with both taken to the north
 edge on long metal3 wires the PA's common-mode loop lost 12 deg at ff_cold (`doc/failures.md`).
+fb sits beside iin (and fbd beside iref) for a like reason: the lane joins them, and that join
+is part of the TIA's input node, which no extraction of the core contains.
 
 Inner nets that the benches probe are labelled too (vtia_main, vtia_dummy, vref in the top cell,
 and xpa_vsw, xpa_vtail under the names that the flat extraction gives them), so that they keep
@@ -64,16 +93,56 @@ their names under a layout fault.
 
 ## Checks
 
-`signoff run signoff/core.toml` on this layout, in the clean-clone run of `.ci/run` on commit
-2e2dc77, ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, LVS matched by netgen, and the row on the core alone, `core_tia_phase_margin` (the main
-TIA's loop with the bench's own bias, `benches/core_loop.sp`), at 68.7 to 72.4 deg over the five
-corners. Antenna and density rules are not run (signoff notes
-them as not run). Every bench of `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`
-that includes the core simulates this extraction: capacitance only, as the kit's Magic extracts
-no inductance and wire resistance only where a cell asks for "rc".
+`make layout` on this drawing (the working tree over commit ddbaa7a) ended in SIGNOFF PASS:
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched by netgen (31
+devices and 12 ports), and the row on the core alone, `core_tia_phase_margin` (the main TIA's
+loop with the bench's own bias, `benches/core_loop.sp`), at 65.8 deg (ss_cold) to 69.4 deg
+(ff_cold) over the five corners. Antenna and density rules are not run (signoff notes them as
+not run). Every bench of `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml` that
+includes the core simulates this extraction: capacitance only, as the kit's Magic extracts no
+inductance and wire resistance only where a cell asks for "rc".
 
-The figures on the extraction are in the README's results table, each labelled.
+The README's results table still carries the figures of the clean-clone run on 2e2dc77, on the
+earlier drawing and the earlier PA devices.
+
+## The source return
+
+Each TIA's input device returns its 0.5 mA through the strap and column described above. The
+return was checked once with Magic's resistance extraction on the flattened core of this
+drawing (the working tree over commit ddbaa7a), in `magic -dnull -noconsole -rcfile
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`:
+
+```
+gds read build/layout/core.gds
+load core
+flatten core_flat
+load core_flat
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 1
+extresist all
+ext2spice lvs
+ext2spice cthresh infinite
+ext2spice extresist on
+ext2spice
+```
+
+Each figure is the mean drop over the input device's eight source terminals in the resulting
+netlist, with 0.5 mA shared equally among them, divided by 0.5 mA and solved on the VSS network
+alone. The same extraction and reduction on the drawing of ddbaa7a give the 26.9 ohm of its
+single 0.3 um metal2 line.
+
+| From the source terminals to | ddbaa7a | this drawing |
+|---|---|---|
+| the VSS port | 26.9 ohm | 12.9 ohm |
+| the rail under the return | 25.8 ohm | 11.8 ohm |
+
+About 10 ohm of these figures lies inside the kit's generated transistor, in the diffusion
+contacts and local interconnect of each source strip, which the drawing does not change. From
+the source strips' metal1 the drawn return (via1s, strap and column) is 1.7 ohm to the rail and
+2.8 ohm to the VSS port, of which the column is 1.1 ohm. The dummy's return gives the same
+figures. The benches keep capacitance-only extraction, so none of them sees this resistance.
 
 ## What the extraction changed
 
@@ -82,3 +151,27 @@ same circuit:
 the bandwidth fell from 554 to 459 MHz and at ss_hot from 509 to 418 MHz, mostly from the
 wires between the TIAs and the PA and from the PA's outputs to the north edge; the TIA's damping
 moved from 0.696 to 0.717; the PA's common-mode loop at ff_cold moved from 60.5 to 52.0 deg.
+
+With the PA devices of ddbaa7a, `signoff sim signoff/dhow_lane.toml ac loop dc --corner
+tt,ff_cold -j 2` on this drawing gave the figures below, against the schematic without wire
+loads (`signoff sim` of `ac` and `loop` with `--schematic`, which no longer runs `dc`).
+
+| Figure | tt | ff_cold | schematic, tt | schematic, ff_cold |
+|---|---|---|---|---|
+| bw_mhz | 466.6 | 530.5 | 581.4 | 652.6 |
+| pm_deg | 68.4 | 69.1 | 69.0 | 69.5 |
+| pm_cm_deg | 63.7 | 49.7 | 69.8 | 57.8 |
+| damping | 0.701 | 0.719 | 0.697 | 0.708 |
+| la_cm_mv | 1.16 | 1.57 | | |
+
+The common-mode loop keeps 49.7 deg at ff_cold against the row's 45. Most of what the drawing
+takes from it is on the sense node. In scratch ngspice runs of that loop deck with one net's
+wiring capacitors removed from this extraction, cms (4.3 fF, about 2.2 fF of it the 28 um line
+between r_sp and r_sn and 1.8 fF their bottom heads) gives 3.6 deg back, the PA outputs (17 fF
+each) 2.4 deg, vmir (2.9 fF) 1.9 deg and cmr (0.8 fF) 0.8 deg, while removing vcmfb's wiring
+(37 fF beside c_cm) costs 2.0 deg.
+
+The TIA's new source return and R_F placement cost 0.3 MHz of bandwidth and 0.3 deg of phase
+margin at tt in these capacitance-only benches, against a scratch drawing with the previous TIA
+and this PA: out carries 2.4 fF more for the vertical to R_F's bottom pad, fb 0.4 fF more for
+its wire to the port beside iin, and iin 0.2 fF more.
