@@ -93,7 +93,7 @@ their names under a layout fault.
 
 ## Checks
 
-`make layout` on this drawing (the working tree over commit ddbaa7a) ended in SIGNOFF PASS:
+`make layout` on this drawing (commit 7bff4e5, run on its working tree before it was committed) ended in SIGNOFF PASS:
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched by netgen (31
 devices and 12 ports), and the row on the core alone, `core_tia_phase_margin` (the main TIA's
 loop with the bench's own bias, `benches/core_loop.sp`), at 65.8 deg (ss_cold) to 69.4 deg
@@ -102,14 +102,11 @@ not run). Every bench of `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossin
 includes the core simulates this extraction: capacitance only, as the kit's Magic extracts no
 inductance and wire resistance only where a cell asks for "rc".
 
-The README's results table still carries the figures of the clean-clone run on 2e2dc77, on the
-earlier drawing and the earlier PA devices.
-
 ## The source return
 
 Each TIA's input device returns its 0.5 mA through the strap and column described above. The
 return was checked once with Magic's resistance extraction on the flattened core of this
-drawing (the working tree over commit ddbaa7a), in `magic -dnull -noconsole -rcfile
+drawing (commit 7bff4e5, on its working tree before it was committed), in `magic -dnull -noconsole -rcfile
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`:
 
 ```
@@ -152,8 +149,8 @@ the bandwidth fell from 554 to 459 MHz and at ss_hot from 509 to 418 MHz, mostly
 wires between the TIAs and the PA and from the PA's outputs to the north edge; the TIA's damping
 moved from 0.696 to 0.717; the PA's common-mode loop at ff_cold moved from 60.5 to 52.0 deg.
 
-With the PA devices of ddbaa7a, `signoff sim signoff/dhow_lane.toml ac loop dc --corner
-tt,ff_cold -j 2` on this drawing gave the figures below, against the schematic without wire
+With the PA devices of ddbaa7a, on this drawing (commit 7bff4e5, before it was committed), `signoff sim signoff/dhow_lane.toml ac loop dc --corner
+tt,ff_cold -j 2` gave the figures below, against the schematic without wire
 loads (`signoff sim` of `ac` and `loop` with `--schematic`, which no longer runs `dc`).
 
 | Figure | tt | ff_cold | schematic, tt | schematic, ff_cold |
