@@ -154,7 +154,9 @@ against the specification. Each case below was worked through from the design's 
        comparator's 30 samples are the offset bench's own (``doc/ci_time.md``). With the logic
        bench, the flow (99 s on two cores) and the four faults, the clean-clone run on commit
        d9edc84 took 12 min 49 s, the lane at most 6.2 minutes a corner, about 91 CPU minutes on a
-       faster day; no run was made on a slower machine.
+       faster day. With the drift and headroom benches and the lane's new bias, the run on commit
+       e6c1282 took 14 min 31 s, the lane at most 6.8 minutes a corner, about 108 CPU minutes; no
+       run was made on a slower machine.
    * - DR10
      - Averages that sit on DAC steps make every trial a tie, so the logic bench cannot tell a
        search that never tries the LSB from a correct one.
@@ -177,13 +179,15 @@ against the specification. Each case below was worked through from the design's 
        bit currents against their binary weights.
      - The faults check of ``signoff run``, four faults. Two circuit faults: the PA's
        common-mode mirror diode-connected on the output side, in the schematic and the drawing
-       alike, caught by ``la_cm`` at every corner (58.7 to 384 mV against 50); and the switches
+       alike, caught by ``la_cm`` (130 to 807 mV against 50 at four corners, 48.1 mV at ss_hot, on
+       the core redrawn for DR15 and DR19); and the switches
        of DAC bits 1 and 0 exchanged, caught by ``dac_weight_error`` (1.0 LSB against 0.5 at
        every corner), which moves the model's code and offset too (``doc/model.md``). A layout
        fault that LVS passes: outp taken out beside the main TIA's input (0.57 fF to iin), caught
-       by ``tia_damping`` (0.632 against 0.65). A logic fault: done raised on bit 1's decision,
+       by ``tia_damping`` (0.613 against 0.65 on the redrawn core). A logic fault: done raised on bit 1's decision,
        caught by ``logic_bench`` (DR10). The first two were confirmed in the clean-clone run of
-       ``.ci/run`` on commit 2e2dc77. A layout fault first planned, R_F drawn at twice its
+       ``.ci/run`` on commit 2e2dc77, and all four, the layout faults taken again for the redrawn
+       core, in that of commit e6c1282. A layout fault first planned, R_F drawn at twice its
        length, is caught by LVS, which compares resistor lengths (``doc/failures.md``).
    * - DR12
      - Each block's current was unseen by any row. A review run at tt gave 0.51 mA for each TIA,
@@ -215,3 +219,109 @@ common-mode loop at ff, -40 C, 1.98 V with high resistance and capacitance, and 
 filter settling past the search's wait at ss_hot and two crossings. ``signoff/dhow_lane_crossing.toml``
 keeps both crossings with rows ``pm_cm`` and ``comp_settle`` alone, and ``comp_settle`` holds at
 every sign-off corner. ``doc/crossings.md`` has the run.
+
+Review of the lane as built, and of the plan for the range
+----------------------------------------------------------
+
+A review of the lane as built (commit 2e5d9a3, its clean-clone CI run, and decks of its own at
+single corners) found every row met at each corner on its own, but a calibration that did not
+survive the lane's own supply and temperature range, and several bias points at the edge of
+triode or in weak inversion. A second reader then worked the plan for the range through by hand
+(DR20 and DR24). DR21 to DR23 concern the 32-lane array, which is not built yet and stands in
+``signoff/pending``. Unless a row names another run, the figures below are from the clean-clone
+run of ``.ci/run`` on commit e6c1282, which ended in ``SIGNOFF PASS`` for the core, the lane and the
+crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - At a held code the threshold moved 0.53 uA between ss, -40 C, 1.62 V and ss, 85 C,
+       1.98 V, because the copies of the reference in ``bias`` saw drain voltages of 0.32 to
+       0.70 V against their diode's 0.87 V. With the worst residual that exceeded the 0.6 uA of
+       the specification.
+     - Offset over the range
+     - No fold stands between the reference and the DAC (DR20). ibias goes straight into a bank
+       of 80 DAC units, whose node gives vbd. vbp comes from eleven 0.84/4 um copies of the
+       bank into the pfet diode that the TIA sources mirror, and vbn from a pfet copy of that
+       diode. Main and dummy share vbp and the PA tail is trimmed by its loop, so neither copy
+       moves a threshold.
+     - Row ``threshold_drift`` (at most 0.15 uA, every corner): 0.012 to 0.023 uA, the largest
+       at ss_cold. The worst residual after calibration is 0.283 uA there, so residual and drift
+       together stay under 0.31 uA. The DAC's full scale is 15.88 to 15.93 uA (``dac_check``).
+       The same drift bench on the previous bias (the schematic netlists of commit d9edc84, run
+       in plain ngspice with the corners' headers, outside signoff) read 0.31 to 0.56 uA.
+   * - DR15
+     - The PA tail and trim went into triode at ff_hot with an 11 uA light (-17 and -15 mV of
+       Vds - Vdsat). The common-mode amplifier's tail had 21 mV of Vds at ss_cold and carried
+       4.2 of its 20 uA, and it was in triode at tt too.
+     - No margin left in the PA's loops
+     - The tail and trim are 80/0.25 um, for a Vdsat near 0.09 V. The common-mode pair moved to
+       nfet_01v8_lvt at 3/0.5 um, and its tail to 2/0.25 um (3 to 4 uA), so that the pair's
+       V_GS leaves the tail room at ss_cold. A wider pair gave more room but cost the
+       common-mode loop its margin (``doc/failures.md``).
+     - Row ``headroom`` (at least 50 mV, every corner), over the TIA input and source devices,
+       the PA tail and trim, the common-mode amplifier, the bias copies and the DAC units that
+       are on, at 1 and 11 uA: 102, 117, 67, 78 and 85 mV at tt, ss_hot, ss_cold, ff_cold and
+       ff_hot. The trim at 11 uA is the smallest at tt, ff_cold and ff_hot (78 mV at ff_cold,
+       85 mV at ff_hot), the common-mode tail at ss_cold. Row ``pm_cm``: 49.7 deg at ff_cold,
+       50.9 deg at that crossing with high R and C.
+   * - DR16
+     - At ss, -40 C, 1.62 V the limiter's and the replica's nfet_01v8 and pfet_01v8 need 1.70 V
+       together, above the supply, so the replica carried 0.77 uA and the first stage 1.5 uA.
+     - Eye at ss_cold held by luck
+     - Every nfet of the limiter and of the PA's replica inverter on nfet_01v8_lvt at 0.15 um;
+       the pfets stay (DR24).
+     - Lane rows at every corner: the eye at ss_cold is 0.963 UI (0.941 before). Row
+       ``current_la`` at tt: 0.670 mA against 0.8. Row ``la_cm``: 7.3 mV at worst (ff_hot).
+   * - DR17
+     - The model's noise, fitted from 10 MHz to 1 GHz without flicker noise, was compared with
+       the transistors' figure from 1 kHz, so two errors cancelled.
+     - Model check that proves nothing
+     - Both sides over 10 MHz to 1 GHz: the transistors' ``.noise`` output density, and a Welch
+       estimate of the model's own post-amplifier noise record, each over its own
+       transimpedance (``doc/model.md``).
+     - Row ``model_noise``: 0.20 to 0.53 % over the corners, with tests of the band integration
+       on power laws and on white noise of known density (``tests/test_model.py``).
+   * - DR18
+     - Five mutations of the eye code passed every test: the sign of the eye-centre correction,
+       the midpoint in place of the crossing interpolation, and the removal of the nan guard, the
+       time-order guard or the start filter.
+     - Eye figures unchecked
+     - Tests with off-grid samples, slow edges and a threshold away from mid-swing, an eye whose
+       centre lies away from the edge phase, edges before the start, a nan where time still
+       rises and time running backwards without a nan. The wrdata reader is a module of its
+       own, ``eye/wrdata.py``.
+     - ``tests/test_eye.py``. Each mutation was tried once on a copy and fails one new test; the
+       record is in the message of commit 54baef4.
+   * - DR19
+     - Each TIA's input device returned 0.5 mA through one 0.3 um metal2 line (26.9 ohm), and
+       fb ended 36.7 um from the gate, so the wire that closes the loop was in no extraction.
+     - Bandwidth and damping lost outside the extraction
+     - The sources return on a 1.2 um strap and column in metal2 and metal3, and R_F is turned
+       so that fb ends beside the input, with the fb port 0.8 um from iin.
+     - Magic's resistance extraction, once (``doc/layout.md``): 1.7 ohm from the source strips'
+       metal1 to the rail and 12.9 ohm from the device's source terminals to the VSS port, of
+       which about 10 ohm lies inside the kit's generated transistor. ``make layout`` clean. Row
+       ``bandwidth``: 425 MHz at worst (ss_hot), 467 MHz at tt. Both layout faults were taken
+       again and are caught (``faults``, 4 of 4).
+   * - DR20
+     - A cascode cannot hold the copies' drains at the diode's voltage: at ss_cold the nfet
+       copies' drain is the pfet diode's gate at 0.32 V.
+     - The first plan for DR14 fails
+     - No fold between the reference and the DAC (DR14). The one nfet copy that remains feeds
+       the vbp diode, whose drift moves no threshold.
+     - Rows ``threshold_drift`` and ``headroom``. The copy keeps 76 mV above its Vdsat at
+       ss_cold in the headroom bench's log.
+   * - DR24
+     - pfet_01v8_lvt starts at L = 0.35 um, and at the same W/L it would slow each limiter stage
+       three to four times.
+     - A fix for DR16 that costs the eye
+     - Only the nfets of the limiter and replica move to nfet_01v8_lvt at 0.15 um.
+     - Lane rows at every corner: the eye is 0.937 UI at worst (ss_hot) and 0.970 UI at tt.

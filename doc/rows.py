@@ -18,6 +18,8 @@ SOURCES = {
     "dc": "extracted",
     "startup": "extracted",
     "lane": "extracted",
+    "drift": "extracted",
+    "headroom": "extracted",
     "current": "schematic",
     "comp_timing": "schematic",
     "dac_check": "schematic",

@@ -60,7 +60,7 @@ C {lab_pin.sym} 20 650 0 1 {name=l15 lab=VSS}
 T {about 20 uA for the vbp diode from the bank's gate, 3.6 to 3.7 units a finger over the corners
 L = 4 um keeps the gate area on ibias small, so that the bank still settles within the start-up budget
 only the TIAs' current follows this copy, and main and dummy share it, so it moves no threshold
-its drain sits at vbp, 0.31 V at ss, -40 C, 1.62 V, 50 mV above its Vdsat} 200 580 0 0 0.2 0.2 {}
+its drain sits at vbp, 0.31 V at ss, -40 C, 1.62 V, 76 mV above its Vdsat} 200 580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=mp_ref W=2 L=0.3 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 20 770 20 750 {}

@@ -126,8 +126,9 @@ C {lab_pin.sym} 1210 400 0 1 {name=l39 lab=VSS}
 N 1120 430 1120 450 {}
 C {lab_pin.sym} 1120 450 0 1 {name=l40 lab=vcmtail}
 T {common-mode amplifier, cmr high raises vcmfb and so the tail current, matched pair.
-lvt, because its inputs sit at the replica's 0.72 V at ss, -40 C, 1.62 V. At 3 um the gate
-load on the sense resistors keeps the loop's margin, at 2 um its tail would have 20 mV} 1300 380 0 0 0.2 0.2 {}
+lvt, because its inputs sit at the replica's 0.72 V at ss, -40 C, 1.62 V. 3 um: at 2 um its tail
+keeps only 50 mV there, and at 4 um the gates load the sense resistors and the loop falls from
+58 to 53 deg at ff_cold on the schematic} 1300 380 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 600 0 0 {name=m_cmn W=3 L=0.5 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 1120 570 1120 550 {}
@@ -167,7 +168,7 @@ N 1120 1200 1210 1200 {}
 C {lab_pin.sym} 1210 1200 0 1 {name=l55 lab=VSS}
 N 1120 1230 1120 1250 {}
 C {lab_pin.sym} 1120 1250 0 1 {name=l56 lab=VSS}
-T {common-mode amplifier tail from vbn, 3 to 4 uA, low so that the pair's Vgs leaves it 60 mV at ss_cold} 1300 1180 0 0 0.2 0.2 {}
+T {common-mode amplifier tail from vbn, 3 to 4 uA, low so that the pair's Vgs leaves it 67 mV at ss_cold} 1300 1180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1400 0 0 {name=c_cm W=15.5 L=15.5 MF=1 model=cap_mim_m3_1}
 N 1100 1370 1100 1350 {}

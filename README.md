@@ -71,13 +71,12 @@ symbols' 0.29/W would about double the source and drain resistance and move the 
 
 All figures below come from one run of `.ci/run` (`make test`: `make gds`, then `signoff run` on
 `signoff/core.toml`, `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`) on a clean
-clone of commit d9edc84 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
+clone of commit e6c1282 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
 corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
 -40 C) and ff_hot (1.98 V, 85 C), with passives following the process. The run ended in
 `SIGNOFF PASS` for the core, the lane and the crossings, with the four planted faults caught,
-and exit 0, after 12 min 49 s on 8 cores (`doc/ci_time.md`). The worst corner is given. Every
-analog and model figure of this run equals that of the run on commit f117fc5 to the digits shown.
-The datasheet gives every row at every corner, with its curves.
+and exit 0, after 14 min 31 s on 8 cores (`doc/ci_time.md`). The worst corner is given. The
+datasheet gives every row at every corner, with its curves.
 
 Source: **extracted** means that the bench simulates the extraction of the drawn core
 (`doc/layout.md`: capacitance only), with the limiter, DAC, comparator and bias still schematics
@@ -88,32 +87,34 @@ runs on the extracted core.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Differential transimpedance | at least 70 dBOhm | 103.1 dBOhm | ff_hot | extracted |
-| -3 dB bandwidth | at least 300 MHz | 419 MHz | ss_hot | extracted |
-| Input noise, 1 kHz to 1 GHz | at most 90 nA (stretch 60) | 49.1 nA | ff_hot | extracted |
-| TIA loop phase margin, lesser of main and dummy | at least 60 deg | 66.2 deg | ss_cold | extracted |
-| Main TIA loop margin on the core alone (`signoff/core.toml`) | at least 60 deg | 68.7 deg | ss_cold | extracted |
+| Differential transimpedance | at least 70 dBOhm | 103.4 dBOhm | ff_hot | extracted |
+| -3 dB bandwidth | at least 300 MHz | 425 MHz | ss_hot | extracted |
+| Input noise, 1 kHz to 1 GHz | at most 90 nA (stretch 60) | 48.2 nA | ff_hot | extracted |
+| TIA loop phase margin, lesser of main and dummy | at least 60 deg | 65.7 deg | ss_cold | extracted |
+| Main TIA loop margin on the core alone (`signoff/core.toml`) | at least 60 deg | 65.8 deg | ss_cold | extracted |
 | Core DRC (Magic and KLayout), LVS | zero errors, match | zero errors, match | | drawn core |
 | Lane: PRBS-7 bits compared after calibration | at least 254 | 254 | every corner | extracted |
 | Lane: bit errors | 0 | 0 | every corner | extracted |
-| Lane: horizontal eye | at least 0.6 UI | 0.933 UI (0.962 at tt) | ss_hot | extracted |
-| Power while receiving | at most 10 mW at tt | 3.67 mW | tt | extracted |
-| Offset after calibration, 30 samples a corner, the larger of the dc search and the model | at most 0.6 uA | 0.388 uA (model) | ss_cold | model and extracted |
-| Model bandwidth against the transistors', error | at most 10 % | 1.83 % | ff_cold | model and extracted |
-| Model input noise against the transistors' `.noise`, error | at most 10 % | 2.96 % | ff_hot | model and extracted |
-| Q at 1 uA peak-to-peak, PRBS-15 (stretch) | at least 7 | 9.47 (12.9 at ss_cold) | ff_hot | model |
-| Start-up after a supply ramp | at most 5 us | 0.568 us | ss_hot | extracted |
-| PA output common mode against the limiter's switching point | at most 50 mV | 3.8 mV | ss_cold | extracted |
-| PA common-mode loop phase margin | at least 45 deg | 52.0 deg | ff_cold | extracted |
-| PA common-mode loop margin at ff, -40 C, 1.98 V, high R and C | at least 45 deg | 52.5 deg | that crossing | extracted |
+| Lane: horizontal eye | at least 0.6 UI | 0.937 UI (0.970 at tt) | ss_hot | extracted |
+| Power while receiving | at most 10 mW at tt | 3.91 mW | tt | extracted |
+| Offset after calibration, 30 samples a corner, the larger of the dc search and the model | at most 0.6 uA | 0.283 uA (model) | ss_cold | model and extracted |
+| Threshold drift at the held code to the other supply and temperature ends | at most 0.15 uA | 0.023 uA | ss_cold | extracted |
+| Headroom, smallest Vds - Vdsat of the devices meant to be saturated, at 1 and 11 uA | at least 50 mV | 67 mV (common-mode tail) | ss_cold | extracted |
+| Model bandwidth against the transistors', error | at most 10 % | 1.89 % | ff_cold | model and extracted |
+| Model input noise against the transistors' `.noise`, 10 MHz to 1 GHz, error | at most 10 % | 0.53 % | ss_hot | model and extracted |
+| Q at 1 uA peak-to-peak, PRBS-15 (stretch) | at least 7 | 9.49 (12.9 at ss_cold) | ff_hot | model |
+| Start-up after a supply ramp | at most 5 us | 0.485 us | ss_cold | extracted |
+| PA output common mode against the limiter's switching point | at most 50 mV | 7.3 mV | ff_hot | extracted |
+| PA common-mode loop phase margin | at least 45 deg | 49.7 deg | ff_cold | extracted |
+| PA common-mode loop margin at ff, -40 C, 1.98 V, high R and C | at least 45 deg | 50.9 deg | that crossing | extracted |
 | Comparator settling at that crossing and at ss, -40 C, 1.98 V, high R and C | at most 375 ns | 324 ns | both | schematic |
-| TIA damping at tt, main and dummy | 0.65 to 0.85 | 0.717 and 0.712 | tt | extracted |
+| TIA damping at tt, main and dummy | 0.65 to 0.85 | 0.701 and 0.716 | tt | extracted |
 | Comparator filter settled before the search samples | at most 375 ns | 324 ns | ss_hot, ss_cold | schematic |
-| Comparator offset sigma in the lane, 30 samples at tt | at most 2 mV | 1.32 mV | tt | extracted |
+| Comparator offset sigma in the lane, 30 samples at tt | at most 2 mV | 1.46 mV | tt | extracted |
 | DAC bit currents against their binary weights | at most 0.5 LSB | 0.0019 LSB | ss_cold | schematic |
-| Supply current, main and dummy TIA, at tt | at most 0.7 mA each | 0.501 mA | tt | schematic |
-| Supply current, post amplifier, at tt | at most 0.5 mA | 0.327 mA | tt | schematic |
-| Supply current, limiter, at tt | at most 0.8 mA | 0.589 mA | tt | schematic |
+| Supply current, main and dummy TIA, at tt | at most 0.7 mA each | 0.528 mA | tt | schematic |
+| Supply current, post amplifier, at tt | at most 0.5 mA | 0.346 mA | tt | schematic |
+| Supply current, limiter, at tt | at most 0.8 mA | 0.670 mA | tt | schematic |
 | done high at the switch to PRBS-7 | 1 | 1 | every corner | extracted |
 | Logic bench: failed checks in twelve searches around the model | 0 | 0 | | model and RTL, Icarus |
 | Reset test: output bits unknown from the first clock edge on | 0 | 0 | | model and RTL, Icarus |
@@ -126,28 +127,32 @@ The offset bench runs, in one ngspice process a mismatch sample, the search at d
 transistors (deciding on the first limiter stage, then the threshold left at dout with the
 half-LSB cell on), a clocked bisection of the lane's own comparator, the DAC's bit currents and
 the path's thresholds, and then the model's search on a 1010 light with those figures. The row
-judges the larger of the two offsets: 0.342 uA (dc search) and 0.388 uA (model) at worst. Before
-trim the offset reaches 1.82 uA (ff_hot). These samples differ from those of the first cut on
-commit 2e2dc77 (0.219 uA after, 1.49 uA before), because the bench's circuit is now built from
-the blocks and its devices take their draws in another order.
+judges the larger of the two offsets: 0.169 uA (dc search, tt) and 0.283 uA (model, ss_cold) at
+worst. Before trim the offset reaches 1.00 uA (ff_cold).
 
-Per corner, from the same run (transistor figures from the extracted core, Q on the model):
+The calibration now holds over the range: with the code held, the threshold moves by at most
+0.023 uA when the lane goes to the other supply end, the other temperature end or both, so the
+worst residual and the drift together stay under 0.31 uA of the 0.6 uA allowed. The datasheet
+gives both per corner.
 
-| Corner | Transimpedance | Bandwidth | Model bandwidth | Noise | Model noise | TIA PM | Damping, main | CM PM | Eye | Power | Code | Q |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 104.6 dBOhm | 459 MHz | 454 MHz | 42.7 nA | 43.0 nA | 69.0 deg | 0.717 | 65.5 deg | 0.962 UI | 3.67 mW | 23 | 11.2 |
-| ss_hot | 104.5 dBOhm | 419 MHz | 417 MHz | 42.2 nA | 42.4 nA | 67.0 deg | 0.673 | 83.0 deg | 0.933 UI | 2.64 mW | 24 | 11.5 |
-| ss_cold | 106.2 dBOhm | 461 MHz | 457 MHz | 37.6 nA | 37.2 nA | 66.2 deg | 0.673 | 77.9 deg | 0.941 UI | 2.49 mW | 25 | 12.9 |
-| ff_cold | 104.6 dBOhm | 525 MHz | 515 MHz | 43.6 nA | 44.2 nA | 70.1 deg | 0.744 | 52.0 deg | 0.958 UI | 5.14 mW | 23 | 10.6 |
-| ff_hot | 103.1 dBOhm | 488 MHz | 482 MHz | 49.1 nA | 50.5 nA | 70.5 deg | 0.738 | 64.6 deg | 0.959 UI | 5.18 mW | 22 | 9.47 |
+Per corner, from the same run (transistor figures from the extracted core, Q on the model). The
+model's noise is compared over 10 MHz to 1 GHz, the band it is fitted on, against the same band
+of the transistors' `.noise` (`doc/model.md`):
 
-The noise columns differ in what they compare: the transistors' figure is the `noise` bench's,
-and the model's is set against the `.noise` run of its own block runs, which builds the lane from
-its blocks with an ammeter at the DAC and reads 0.04 nA lower at most.
+| Corner | Transimpedance | Bandwidth | Model bandwidth | Noise, 1 kHz to 1 GHz | Noise, 10 MHz to 1 GHz | Model, 10 MHz to 1 GHz | TIA PM | Damping, main | CM PM | Eye | Power | Code | Drift | Headroom | Q |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 104.9 dBOhm | 467 MHz | 460 MHz | 41.9 nA | 41.1 nA | 41.1 nA | 68.4 deg | 0.701 | 63.7 deg | 0.970 UI | 3.91 mW | 23 | 0.012 uA | 102 mV | 11.2 |
+| ss_hot | 104.7 dBOhm | 425 MHz | 422 MHz | 41.6 nA | 40.9 nA | 41.1 nA | 67.0 deg | 0.667 | 77.5 deg | 0.937 UI | 2.88 mW | 24 | 0.022 uA | 117 mV | 11.4 |
+| ss_cold | 106.3 dBOhm | 467 MHz | 462 MHz | 36.8 nA | 36.1 nA | 36.0 nA | 65.7 deg | 0.660 | 65.2 deg | 0.963 UI | 2.62 mW | 24 | 0.023 uA | 67 mV | 12.9 |
+| ff_cold | 104.8 dBOhm | 530 MHz | 520 MHz | 42.5 nA | 41.5 nA | 41.3 nA | 69.1 deg | 0.719 | 49.7 deg | 0.971 UI | 5.36 mW | 23 | 0.019 uA | 78 mV | 10.6 |
+| ff_hot | 103.4 dBOhm | 494 MHz | 488 MHz | 48.2 nA | 47.3 nA | 47.6 nA | 70.0 deg | 0.720 | 62.5 deg | 0.974 UI | 5.55 mW | 23 | 0.015 uA | 85 mV | 9.49 |
 
-The model simulates PRBS-15 in 0.07 to 0.09 ms of CPU a bit in Verilator (its build takes about
-20 s more); the transistor lane took 324 s on average for its 4.45 us, 0.15 s a bit time, in the
-same run: 1500 to 2000 times more.
+The transistors' noise from 1 kHz is the `noise` bench's; the band figures are both from the
+model check's own block runs, which build the lane from its blocks with an ammeter at the DAC.
+
+The model simulates PRBS-15 in 0.09 ms of CPU a bit in Verilator (its build takes about 20 s
+more); the transistor lane took 377 s on average for its 4.45 us, 0.17 s a bit time, in the same
+run: about 1900 times more.
 
 On the schematic with estimated wire loads (the run on commit 19a8c68, before the core was drawn)
 the bandwidth was 554 MHz at tt and 509 MHz at ss_hot, the noise 48.0 nA at tt, and the
@@ -155,14 +160,14 @@ common-mode margin 60.5 deg at ff_cold: the drawn wires load the TIA outputs and
 more than the estimates did (`doc/layout.md`).
 
 The damping row holds tt alone; at the other corners the phase-margin row holds the loop. The
-lane's final code for the 6 uA average is 22 to 25 over the corners, against 24 at nominal.
+lane's final code for the 6 uA average is 23 or 24 over the corners, against 24 at nominal.
 
 The four crossings of the ranges (fast transistors hot at 1.62 V, slow transistors with low
 passives, fast transistors with high passives, slow and cold at 1.98 V) meet every row that their
-short benches feed, in one run of `make crossings` on commit 991ae0b on the extracted core
-(`doc/crossings.md`). The worst figures there are
-101.7 dBOhm, 413 MHz, 49.2 nA, 65.5 deg of TIA margin, 52.5 deg of common-mode margin, 4.7 mV of
-common-mode error, 0.520 us of start-up and 324 ns of comparator settling.
+short benches feed, in one run of `make crossings` on commit e6c1282 on the extracted core
+(`doc/crossings.md`). The worst figures there are 102.1 dBOhm, 418 MHz, 48.7 nA, 64.8 deg of TIA
+margin, 50.9 deg of common-mode margin, 5.6 mV of common-mode error, 0.467 us of start-up and
+324 ns of comparator settling.
 
 ## Use
 

@@ -43,7 +43,23 @@ the lowest bandwidth of all runs, still 164 MHz above the limit.
 
 ## Results on the extracted core
 
-One run of `make crossings` on commit 2e2dc77, with the core drawn and its extraction simulated
+One run of `make crossings` on commit e6c1282, with the bias of DR14, the lvt limiter and the
+PA's new tail, trim and common-mode amplifier, and the core redrawn for them and for DR19
+(`doc/design_review.rst`), ended in SIGNOFF PASS with every row met:
+
+| Crossing | Transimpedance (dBOhm) | Bandwidth (MHz) | Noise (nA rms) | TIA PM (deg) | CM PM (deg) | la_cm (mV) | Start-up (us) | Comparator settling (ns) |
+|---|---|---|---|---|---|---|---|---|
+| Limit | at least 70 | at least 300 | at most 90 (stretch 60) | at least 60 | at least 45 | at most 50 | at most 0.7 | at most 375 |
+| ff_hot_low_vdd | 102.1 | 497.8 | 48.67 | 70.38 | 70.15 | 1.011 | 0.3946 | 224 |
+| ss_cold_low_rc | 103.0 | 588.1 | 44.95 | 64.83 | 61.82 | 5.591 | 0.4040 | 224 |
+| ff_cold_high_rc | 108.1 | 417.9 | 35.09 | 70.21 | 50.93 | 2.014 | 0.4568 | 324 |
+| ss_cold_high_vdd | 107.5 | 458.1 | 36.01 | 65.80 | 56.06 | 1.004 | 0.4670 | 324 |
+
+The common-mode loop's least margin is 50.93 deg at ff_cold_high_rc, as in CI's own run of that
+crossing. The paragraphs and tables that follow are from the earlier circuit.
+
+
+On the earlier circuit, one run of `make crossings` on commit 2e2dc77, with the core drawn and its extraction simulated
 (the limiter, DAC, comparator and bias still schematics with estimated wire loads), ended in
 SIGNOFF PASS with every row met:
 

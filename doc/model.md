@@ -55,7 +55,8 @@ to 1 GHz, and the reference is the transistors' `.noise`:
 Both band edges fall on a bin of the model's estimate.
 
 Over 1 kHz to 1 GHz the two would not compare like with like, because each carries power that
-the other lacks. In the run of the table below, 6.7 to 10.1 % of the transistors' power from
+the other lacks. In a run of `model_check` at the five corners on commit 329a1a6, with this
+comparison in the work tree and the circuit of that commit, 6.7 to 10.1 % of the transistors' power from
 1 kHz to 1 GHz lies below 10 MHz as flicker noise, and the model's record holds noise up to its
 Nyquist frequency of 25 GHz, where `.noise` stops at 1 GHz. At tt the model's whole record reads
 43.02 nA, of which 4.60 nA rms lies below 10 MHz and 11.54 nA rms above 1 GHz, against 41.16 nA
@@ -124,12 +125,12 @@ over the bits it simulates, the training included.
   100 ns and 7.65 uA after 400 ns, against 8.03 uA at dc. The transistor lane bench has this;
   the model does not.
 - Flicker noise below 10 MHz (6.7 to 10.1 % of the transistors' power from 1 kHz to 1 GHz at the
-  five corners, 8.1 % at tt, in the run of the table below). Its tail reaches into the fitted
+  five corners, 8.1 % at tt, in that run on commit 329a1a6). Its tail reaches into the fitted
   band. At 10 MHz the fit lies 12 to 22 % below the transistors' input-referred density, yet
   over the whole band the fit through the transistors' own transimpedance stays within 0.6 % of
   their band figure.
 - A check of the noise above 1 GHz. `.noise` stops at 1 GHz, while the model's noise goes on
-  above it, its f^2 part rising into the path's roll-off. In the same run the model's record
+  above it, its f^2 part rising into the path's roll-off. In that run the model's record
   holds 9.0 to 15.6 nA rms above 1 GHz, which no figure of the transistors checks, and the
   eye's sigma on the model includes it.
 - The comparator's kickback under continuous clocking. The bisection decides out of reset; in a
@@ -141,37 +142,26 @@ over the bits it simulates, the training included.
 
 ## Agreement with the transistors
 
-Bandwidth and noise are from `signoff sim signoff/dhow_lane.toml model_check --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, run on commit 329a1a6 with the band-limited noise
-comparison of this document in the work tree. The transistors' bandwidth is the `ac` bench's,
-run by `model_check` itself. Both noise figures are over 10 MHz to 1 GHz, and the transistors'
-from 1 kHz (`in_rms_na`) is given beside them.
+From the clean-clone run of `.ci/run` on commit e6c1282, every corner. The transistors' bandwidth
+is the `ac` bench's, run by `model_check` itself; the noise in the band is taken from the block
+runs' `.noise` and from the model's own record as described above, and the transistors' noise
+from 1 kHz (`in_rms_na` of the block runs) is given beside it.
 
-| Corner | Bandwidth, transistors | Bandwidth, model | Error | Noise from 1 kHz, `.noise` | Noise in the band, `.noise` | Noise in the band, model | Error |
-|---|---|---|---|---|---|---|---|
-| tt | 459.4 MHz | 453.9 MHz | 1.21 % | 42.66 nA | 40.90 nA | 41.16 nA | 0.65 % |
-| ss_hot | 418.7 MHz | 417.3 MHz | 0.33 % | 42.20 nA | 40.76 nA | 41.16 nA | 0.98 % |
-| ss_cold | 461.0 MHz | 457.4 MHz | 0.78 % | 37.53 nA | 35.73 nA | 35.83 nA | 0.29 % |
-| ff_cold | 524.7 MHz | 515.1 MHz | 1.83 % | 43.56 nA | 41.33 nA | 41.36 nA | 0.09 % |
-| ff_hot | 487.7 MHz | 481.9 MHz | 1.19 % | 49.01 nA | 47.32 nA | 47.68 nA | 0.77 % |
-
-The eye on the model is from the clean-clone run of `.ci/run` on commit f117fc5, every corner.
-
-| Corner | Q | Code | CPU a bit |
-|---|---|---|---|
-| tt | 11.19 | 23 | 0.12 ms |
-| ss_hot | 11.49 | 24 | 0.10 ms |
-| ss_cold | 12.94 | 25 | 0.09 ms |
-| ff_cold | 10.56 | 23 | 0.12 ms |
-| ff_hot | 9.47 | 22 | 0.13 ms |
+| Corner | Bandwidth, transistors | Bandwidth, model | Error | Noise from 1 kHz, `.noise` | Noise in the band, `.noise` | Noise in the band, model | Error | Q | Code | CPU a bit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 466.6 MHz | 460.2 MHz | 1.38 % | 41.82 nA | 41.05 nA | 41.13 nA | 0.20 % | 11.19 | 23 | 0.09 ms |
+| ss_hot | 425.2 MHz | 422.2 MHz | 0.70 % | 41.56 nA | 40.89 nA | 41.11 nA | 0.53 % | 11.43 | 23 | 0.09 ms |
+| ss_cold | 467.2 MHz | 462.5 MHz | 1.02 % | 36.77 nA | 36.10 nA | 35.98 nA | 0.35 % | 12.86 | 23 | 0.09 ms |
+| ff_cold | 530.5 MHz | 520.5 MHz | 1.89 % | 42.45 nA | 41.53 nA | 41.34 nA | 0.47 % | 10.58 | 23 | 0.09 ms |
+| ff_hot | 494.4 MHz | 488.0 MHz | 1.30 % | 48.18 nA | 47.32 nA | 47.56 nA | 0.51 % | 9.49 | 23 | 0.09 ms |
 
 The code is the model's after its search on 1010 at 1 uA peak-to-peak about 6 uA, with noise.
 At 1 uA peak-to-peak the eye's levels are about 160 mV apart at the post amplifier's output, with
-a sigma of 7.1 to 7.6 mV each.
+a sigma of 7.2 to 7.7 mV each.
 
-In the offset bench's 150 samples the model's offset after calibration reaches 0.388 uA at
-ss_cold, against 0.284 uA for the search at dc on the transistors in the same samples. At the
-other corners the worst figures of the two lie within 0.01 uA of each other.
+In the offset bench's 150 samples of the same run the model's offset after calibration reaches
+0.283 uA at ss_cold, against 0.145 uA for the search at dc on the transistors in the same samples.
+At the other corners the worst figures of the two lie within 0.07 uA of each other.
 
 ## The DAC fault
 
