@@ -82,13 +82,13 @@ foreach supply $supplies
     if $low le $first_low
       set valid = 0
     end
+    if $high ge $first_high
+      set valid = 0
+    end
     if abs(v(vtemp) - $heat) gt 0.01
       set valid = 0
     end
     if abs(v(vdd) - $supply) gt 1e-3
-      set valid = 0
-    end
-    if $high ge $first_high
       set valid = 0
     end
     let found = ($low + $high)/2

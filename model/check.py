@@ -4,7 +4,6 @@ from model.lane import (BENCH_DEFAULTS, NOISE_BAND, ModelError, bandwidth, bandw
                         figures, ngspice, prepared_deck, record_band_power, run_folder, show, simulate,
                         transistor_band_noise)
 
-NOISE_POINTS = 100000
 # 200 ns at 20 ps, so the bins lie 5 MHz apart and both band edges fall on one
 NOISE_SEGMENT = 10000
 
@@ -22,11 +21,12 @@ def main():
 
     # noise over the band alone, the transistors' from their .noise, the model's from its record at the balance point
     transistor_na = 1e9 * transistor_band_noise(folder)
-    settings = {"MODE": "noise", "I_BALANCE": parameters["I_PATH"], "NOISE_POINTS": NOISE_POINTS}
+    settings = {"MODE": "noise", "I_BALANCE": parameters["I_PATH"]}
     simulate(folder, parameters, settings, noise=True, log="model_noise.log")
     record = np.loadtxt(folder / BENCH_DEFAULTS["NOISE_FILE"], ndmin=1)
-    if record.size != NOISE_POINTS:
-        raise ModelError(f"the model's noise record holds {record.size} points, not {NOISE_POINTS}")
+    points = BENCH_DEFAULTS["NOISE_POINTS"]
+    if record.size != points:
+        raise ModelError(f"the model's noise record holds {record.size} points, not {points}")
     dt = 1e-9 * BENCH_DEFAULTS["DT_BENCH_NS"]
     model_na = 1e9 * np.sqrt(record_band_power(record, dt, *NOISE_BAND, NOISE_SEGMENT)) / model_ohm
 
