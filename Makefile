@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CROSSINGS := crossings/dhow_lane_crossings.toml
 CROSSING_CORNERS := ff_hot_low_vdd,ss_cold_low_rc,ff_cold_high_rc,ss_cold_high_vdd
 CROSSING_BENCHES := ac noise loop dc startup dac_check comp_check comp_timing
-SCHEMATIC_CELLS := core la dac comp bias
+SCHEMATIC_CELLS := core la dac comp bias bias_array
 NETLIST_DIR := spice
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -15,13 +15,21 @@ PYTHON_EXE ?= python3
 
 include rtl/build.mk
 
-.PHONY: all typ signoff test stimulus sizing mc crossings netlist gds layout layout-plot model-check eye-long logic flow plots
+.PHONY: all typ signoff test stimulus sizing mc crossings netlist gds layout layout-plot model-check eye-long logic flow plots array-op array-xtalk
 
 all: rtl
 
 # the light stimulus is committed, so that a bench never depends on a generator run
 stimulus:
 	python3 -m eye.stimulus tests/cases/lane_light.spice
+	{ python3 -m eye.stimulus --switch-ps 200000 --prbs-bits 270 --name ilight_victim --node iph_victim; \
+	  python3 -m eye.stimulus --switch-ps 200000 --prbs-bits 270 --name ilight_west --node iph_west --antiphase; \
+	  python3 -m eye.stimulus --switch-ps 200000 --prbs-bits 270 --name ilight_east --node iph_east --antiphase; \
+	} > tests/cases/xtalk_light.spice
+	{ python3 -m eye.stimulus --prbs-bits 2300 --name ilight_victim --node iph_victim; \
+	  python3 -m eye.stimulus --switch-ps 8400000 --prbs-bits 1 --name ilight_west --node iph_west; \
+	  python3 -m eye.stimulus --prbs-bits 2300 --name ilight_east --node iph_east --antiphase; \
+	} > tests/cases/xtalk_whole_light.spice
 
 typ: rtl gds
 	@for bench in $(TYPICAL_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -59,6 +67,15 @@ crossings: gds
 	sim_status=$$?; \
 	signoff run $(CROSSINGS) -j 2 --out build/crossings/signoff || exit 1; \
 	exit $$sim_status
+
+# the whole dhow_array netlist at typical, from the supply ramp through the first microsecond
+array-op: rtl gds
+	signoff sim $(CONFIG) array_op --corner tt
+
+# the whole crosstalk case at typical: the victim calibrating and receiving while its west
+# neighbour wakes and calibrates, the east one calibrating and receiving in antiphase
+array-xtalk: rtl gds
+	signoff sim $(CONFIG) array_xtalk_whole --corner tt
 
 # the offset search around the lane model, with its reset test, in icarus
 logic:

@@ -13,7 +13,7 @@ xmp_ref vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 l=0.3 w=2 nf=1 ad=0.58 as=0.58 p
 
 cpd iin 0 100f
 iph 0 iin dc 6u ac 0
-xcore iin fb iref fbd outp outn cms cms vbn vbp VDD 0 core
+xcore iin fb iref fbd outp outn cms cms vbn vbp 0 VDD 0 core
 
 * first limiter stage's input on each output
 xlnp x_lp outp 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98

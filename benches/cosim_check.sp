@@ -9,17 +9,18 @@ vss VSS 0 0
 * clock, rising edges half a period after the reset release
 vclk vclk_src 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 xbuf_clk vclk_src VSS VSS VDD VDD clk sky130_fd_sc_hd__buf_2
-vrst_n rst_n 0 pwl(0 0 500n 0 500.1n {vdd})
+vrst_n rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
+ven en 0 {vdd}
 
-xlogic clk rst_n cmp code5 code4 code3 code2 code1 code0 done VDD VSS logic
+xlogic clk rst_n en cmp code5 code4 code3 code2 code1 code0 done comp_clk VDD VSS logic
 
 * code pins against the target, smooth so that the solver sees no step
 bcode vcode 0 v=32*v(code5)/{vdd}+16*v(code4)/{vdd}+8*v(code3)/{vdd}
 + +4*v(code2)/{vdd}+2*v(code1)/{vdd}+v(code0)/{vdd}
 bdecision vdecision 0 v={vdd}*(0.5+0.5*tanh(10*({target_lsb}-v(vcode))))
 
-* stand-in comparator, retimed on falling clock edges
-xcmp clk vdecision rst_n VSS VSS VDD VDD cmp sky130_fd_sc_hd__dfrtn_1
+* stand-in comparator, retimed on falling edges of the gated clock as the lane's comparator is
+xcmp comp_clk vdecision rst_n VSS VSS VDD VDD cmp sky130_fd_sc_hd__dfrtn_1
 
 * estimated loads on the outputs
 cload_code5 code5 VSS 5f
@@ -29,6 +30,7 @@ cload_code2 code2 VSS 5f
 cload_code1 code1 VSS 5f
 cload_code0 code0 VSS 5f
 cload_done  done  VSS 5f
+cload_comp_clk comp_clk VSS 5f
 
 .tran 0.5n 4u
 

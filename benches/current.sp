@@ -27,8 +27,8 @@ xclock_source clock_source 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2
 * schematic cells, with the core's own dummy input and reference filter; these copies must follow
 * spice/core.spice. The core is drawn, but its extraction has that one supply pin, so this bench
 * stays on the schematic, with the wire loads below estimated here.
-xtia_main iph iph vtia_main vbp vdd_tia_main 0 tia
-xtia_dummy iref iref vtia_dummy vbp vdd_tia_dummy 0 tia
+xtia_main iph iph vtia_main vbp vdd_tia_main 0 0 tia
+xtia_dummy iref iref vtia_dummy vbp vdd_tia_dummy 0 0 tia
 xc_pd_dummy iref 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xc_dac_replica iref 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xc_pa_replica vtia_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
@@ -37,15 +37,15 @@ xc_ref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 cw_main vtia_main 0 5f
 cw_dummy vtia_dummy 0 5f
 cw_ref vref 0 3f
-xpa vref vtia_main voutp voutn vcm vcm vbn vdd_pa 0 pa
+xpa vref vtia_main voutp voutn vcm vcm vbn vdd_pa 0 0 pa
 
-xla voutp voutn vo1p vo1n vlap vlan vdd_la 0 la
+xla voutp voutn vo1p vo1n vlap vlan 0 vdd_la 0 la
 
 * rest of the lane, as in spice/dhow_lane.spice
-xbias ibias vbn vbp vbd VDD 0 bias
+xbias ibias vbn vbp vbd VDD 0 VDD 0 bias
 xdac iph code5 code4 code3 code2 code1 code0 half vbd VDD 0 dac
 xclock_buffer clk 0 0 VDD VDD di_clk sky130_fd_sc_hd__buf_2
-xcomp vo1p vo1n di_clk cmp VDD 0 comp
+xcomp vo1p vo1n di_clk cmp 0 VDD 0 comp
 xdriver_p vlan 0 0 VDD VDD dout sky130_fd_sc_hd__inv_2
 xdriver_n vlap 0 0 VDD VDD doutb sky130_fd_sc_hd__inv_2
 

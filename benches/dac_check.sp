@@ -20,7 +20,7 @@ iref vdd_ref ibias 20u
 rref vdd_ref ibias 10meg
 cref ibias 0 1p
 
-xbias ibias vbn vbp vbd VDD 0 bias
+xbias ibias vbn vbp vbd VDD 0 VDD 0 bias
 
 * loads of the bias lines: a pa tail, and both tia sources as one device
 vdd_load vdd_load 0 {vdd}

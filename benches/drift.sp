@@ -1,6 +1,55 @@
 drift bench: the threshold at the code the search holds, moved to the other supply and temperature ends
 .include spice/dhow_lane.spice
 .include benches/model_lane.spice
+.include spice/bias_array.spice
+
+* The lane's ibias comes from copy 31 of bias_array, over the array's longest route, so that the
+* array's mirror moves with the supply and temperature as the lane does. The reference is drawn
+* by a sink that falls off below 0.1 V as a transistor sink does, and the other 31 copies each
+* feed one diode as wide as a lane's bank of 80 units (ten of 3.36 um in 8 fingers).
+bref iref_array 0 i=20u*tanh(v(iref_array)/50m)
+cref iref_array 0 1p
+xbias_array iref_array
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ ibias_copy31 ibias_copy30 ibias_copy29 ibias_copy28 ibias_copy27 ibias_copy26 ibias_copy25
++ ibias_copy24 ibias_copy23 ibias_copy22 ibias_copy21 ibias_copy20 ibias_copy19 ibias_copy18
++ ibias_copy17 ibias_copy16 ibias_copy15 ibias_copy14 ibias_copy13 ibias_copy12 ibias_copy11
++ ibias_copy10 ibias_copy9 ibias_copy8 ibias_copy7 ibias_copy6 ibias_copy5 ibias_copy4
++ ibias_copy3 ibias_copy2 ibias_copy1 ibias_copy0
++ VDD 0 bias_array
+rroute ibias_copy31 ibias sky130_fd_pr__res_generic_m3 w=1 l=4800
+xbank0 ibias_copy0 ibias_copy0 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank1 ibias_copy1 ibias_copy1 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank2 ibias_copy2 ibias_copy2 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank3 ibias_copy3 ibias_copy3 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank4 ibias_copy4 ibias_copy4 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank5 ibias_copy5 ibias_copy5 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank6 ibias_copy6 ibias_copy6 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank7 ibias_copy7 ibias_copy7 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank8 ibias_copy8 ibias_copy8 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank9 ibias_copy9 ibias_copy9 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank10 ibias_copy10 ibias_copy10 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank11 ibias_copy11 ibias_copy11 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank12 ibias_copy12 ibias_copy12 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank13 ibias_copy13 ibias_copy13 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank14 ibias_copy14 ibias_copy14 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank15 ibias_copy15 ibias_copy15 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank16 ibias_copy16 ibias_copy16 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank17 ibias_copy17 ibias_copy17 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank18 ibias_copy18 ibias_copy18 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank19 ibias_copy19 ibias_copy19 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank20 ibias_copy20 ibias_copy20 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank21 ibias_copy21 ibias_copy21 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank22 ibias_copy22 ibias_copy22 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank23 ibias_copy23 ibias_copy23 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank24 ibias_copy24 ibias_copy24 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank25 ibias_copy25 ibias_copy25 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank26 ibias_copy26 ibias_copy26 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank27 ibias_copy27 ibias_copy27 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank28 ibias_copy28 ibias_copy28 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank29 ibias_copy29 ibias_copy29 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
+xbank30 ibias_copy30 ibias_copy30 0 0 sky130_fd_pr__nfet_01v8 l=16 w=3.36 nf=8 m=10
 
 * the circuit's temperature as a node, so that the deck knows its corner's own
 btemp vtemp 0 v=temper

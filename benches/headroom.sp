@@ -1,6 +1,7 @@
 headroom bench: Vds - Vdsat of the devices meant to be saturated, at 1 and 11 uA of light
 .include spice/dhow_lane.spice
 .include benches/model_lane.spice
+.include benches/bias_source.spice
 
 * Replicas of the devices meant to be saturated, one finger each as drawn, their terminals driven
 * from sources set to the lane's node voltages, so that their operating points equal those of the

@@ -9,13 +9,15 @@ ibias VDD ibias pwl(0 0 0.1u 20u)
 rbias VDD ibias 10meg
 cpd iph 0 100f
 
-* 20 MHz clock, and reset released 0.7 us after the supply is valid, through kit cells
+* 20 MHz clock, reset released once the supply is valid and en held high, through kit cells; the
+* lane's own wake-up wait of 14 clocks covers its bias settling
 vclock clock_source 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 xclock clock_source 0 0 VBENCH VBENCH clk sky130_fd_sc_hd__buf_2
-vreset reset_source 0 pwl(0 0 0.8u 0 0.8001u {vdd})
+vreset reset_source 0 pwl(0 0 0.1u 0 0.1001u {vdd})
 xreset reset_source 0 0 VBENCH VBENCH rst_n sky130_fd_sc_hd__buf_1
+xenable VBENCH 0 0 VBENCH VBENCH en sky130_fd_sc_hd__buf_1
 
-xtop iph ibias clk rst_n dout doutb done VDD 0 dhow_lane_top
+xtop iph ibias clk rst_n en dout doutb done VDD 0 dhow_lane_top
 
 * next-stage loads
 xload_p dout 0 0 VBENCH VBENCH load_p sky130_fd_sc_hd__inv_1

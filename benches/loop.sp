@@ -13,10 +13,10 @@ idummy_in 0 iref dc 0 ac 0
 
 .include benches/code24.spice
 
-xbias ibias vbn vbp vbd VDD 0 bias
+xbias ibias vbn vbp vbd VDD 0 VDD 0 bias
 xdac iin code5 code4 code3 code2 code1 code0 half vbd VDD 0 dac
-xcore iin fb iref fbd outp outn cms cmr vbn vbp VDD 0 core
-xla outp outn o1p o1n lap lan VDD 0 la
+xcore iin fb iref fbd outp outn cms cmr vbn vbp 0 VDD 0 core
+xla outp outn o1p o1n lap lan 0 VDD 0 la
 xload_p lan 0 0 VDD VDD load_p sky130_fd_sc_hd__inv_2
 xload_n lap 0 0 VDD VDD load_n sky130_fd_sc_hd__inv_2
 cload_o1p o1p 0 1f

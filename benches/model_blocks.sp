@@ -5,6 +5,7 @@ model block runs: one lane's blocks at one corner and one mismatch draw
 .include kit_cells.spice
 
 .include benches/model_lane.spice
+.include benches/bias_source.spice
 
 * operating point of the same draw from benches/model_nodeset.sp, a start for every operating
 * point below

@@ -4,6 +4,7 @@ model block runs, first operating point: every node's voltage, for the block run
 .include cells.spice
 .include kit_cells.spice
 .include benches/model_lane.spice
+.include benches/bias_source.spice
 
 .control
 set filetype=ascii

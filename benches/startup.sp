@@ -11,7 +11,7 @@ iph 0 iph pwl(0 0 0.1u 6u)
 .include benches/code24.spice
 xclock 0 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2
 
-xlane iph ibias clk code5 code4 code3 code2 code1 code0 half cmp dout doutb VDD 0 dhow_lane
+xlane iph ibias clk VDD code5 code4 code3 code2 code1 code0 half cmp dout doutb VDD 0 dhow_lane
 xload_cmp cmp 0 0 VDD VDD load_cmp sky130_fd_sc_hd__buf_1
 xload_p dout 0 0 VDD VDD load_p sky130_fd_sc_hd__inv_1
 xload_n doutb 0 0 VDD VDD load_n sky130_fd_sc_hd__inv_1

@@ -42,6 +42,22 @@ foreach corner $::env(CORNERS) {
 }
 check_setup -verbose
 
+# the clock gate kept as the kit's cell, its enable checked against the clock
+set gate [[ord::get_db_block] findInst clock_gate]
+if {$gate eq "NULL" || ![string match sky130_fd_sc_hd__dlclkp_* [[$gate getMaster] getName]]} {
+  fail "clock_gate is not a sky130_fd_sc_hd__dlclkp cell in the routed design"
+}
+foreach corner $::env(CORNERS) {
+  foreach side {max min} {
+    set ends [find_timing_paths -to clock_gate/GATE -path_delay $side -corner $corner]
+    if {[llength $ends] != 1 || ![[lindex $ends 0] is_check]} {
+      fail "no $side check on clock_gate/GATE at corner $corner"
+    }
+    report_checks -to clock_gate/GATE -path_delay $side -corner $corner -format full_clock_expanded \
+      -digits 3
+  }
+}
+
 # routing violations of the detailed router
 set drc_report [need $reports/5_route_drc.rpt]
 set handle [open $drc_report]

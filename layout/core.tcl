@@ -4,14 +4,15 @@
 # places them and draws the wires. Coordinates are in um.
 #
 # Floor plan, west to east: main TIA | r_sp | PA | r_sn | dummy TIA (the main's mirror image
-# about the PA's axis, x = 0). VDD rail on top (metal1, y = 47 to 48), VSS rail below the
-# devices (metal1 to metal3, y = 0 to 1), the MIM capacitors and r_ref in a strip under the VSS
-# rail, the capacitors' top plates reached on metal4. Ports: iin with fb beside it on the west
-# edge, iref with fbd on the east edge (the lane joins each pair), cms and cmr side by side
-# inside the PA (the lane joins them; keeping that wire short keeps the common-mode loop's
-# margin), the rest on the north edge. Layers: metal1 inside devices and the rails, metal2
-# straps and short wires, metal3 long verticals, metal4 to the capacitors' top plates, for the
-# cms line, and for VDD down the axis to the common-mode loads.
+# about the PA's axis, x = 0). VDD rail on top (metal1, y = 47 to 48) with each TIA's
+# power-down switch above it, VSS rail below the devices (metal1 to metal3, y = 0 to 1), the
+# MIM capacitors and r_ref in a strip under the VSS rail, the capacitors' top plates reached
+# on metal4. Ports: iin with fb beside it on the west edge, iref with fbd on the east edge (the
+# lane joins each pair), cms and cmr side by side inside the PA (the lane joins them; keeping
+# that wire short keeps the common-mode loop's margin), the rest on the north edge. Layers:
+# metal1 inside devices and the rails, metal2 straps and short wires, metal3 long verticals,
+# metal4 to the capacitors' top plates, for the cms line, for VDD down the axis to the
+# common-mode loads, and for en_n.
 
 set out [file normalize build/layout]
 file mkdir $out
@@ -139,9 +140,10 @@ snap internal
 
 # R_F 0.69 x 38.2 um and R_D 0.69 x 20 um (tia schematic), bodies vertical beside the devices.
 # R_F's top pad is fb, level with the input device and beside the in exit, so that the lane
-# joins fb to in over a short wire; its bottom pad is out.
+# joins fb to in over a short wire; its bottom pad is out. R_D's top pad (vdd_rd) ends just
+# under the VDD rail, clear of it.
 res r_f res_high_po_0p69 1.2 1.4 38.2 1
-res r_d res_high_po_0p69 3.6 [expr {47.95 - 2*(19.84/2 + 2.725)}] 20
+res r_d res_high_po_0p69 3.6 [expr {46.95 - 2*(19.84/2 + 2.725)}] 20
 # source 45/0.3 in 15 fingers, its ring tied into the VDD rail at y = 47.1
 mos m_src pfet_01v8 10.6 47.1 45 0.3 15 gt gt top
 # input 16/0.15 in 8 fingers, both gate rows strapped and joined on the west
@@ -163,6 +165,39 @@ stack 10.6 42.0 2 4
 vw metal4 10.6 [cv c_comp y] 42.0 0.4
 # VDD: sources up to the rail
 foreach x [strap m_src even 45.75] { vw metal2 $x 45.75 47.1 0.26 ; via via1 $x 47.1 }
+
+# m_off 32/0.15 in 8 fingers above the rail over R_D, turned so that its fingers run east-west:
+# the drain strap then drops straight onto R_D's top pad, and two source straps onto the rail.
+# At L = 0.15 the generator alternates the gate pads between the west and east columns, which
+# are joined over the top finger. The ring is tied on the side that lies on the rail.
+set xoff [rv r_d x]
+set yoff 50.5
+put [mk pfet_01v8_hvt w 4 l 0.15 nf 8 viagr 100 topc 1 botc 1] m_off $xoff $yoff 90
+set drains {}
+set sources {}
+for {set i 0} {$i <= 8} {incr i} {
+    set y [expr {$yoff + 1.92 - 0.48*$i}]
+    if {$i % 2} { lappend drains $y } else { lappend sources $y }
+}
+foreach dx {-2.32 2.32} { vw metal1 [expr {$xoff + $dx}] [expr {$yoff - 1.825}] [expr {$yoff + 2.495}] 0.23 }
+hw metal1 [expr {$xoff - 2.435}] [expr {$xoff + 2.435}] [expr {$yoff + 2.37}] 0.25
+# vdd_rd: two via1 on every drain finger, 0.84 um of metal2, four via1 on R_D's pad
+foreach y $drains { foreach dx {-0.24 0.24} { via via1 [expr {$xoff + $dx}] $y } }
+rect metal2 [expr {$xoff - 0.42}] 44.47 [expr {$xoff + 0.42}] [expr {[lindex $drains 0] + 0.13}]
+foreach y {44.6 45.1 45.6 46.1} { via via1 $xoff $y }
+# VDD: source straps down to the rail
+foreach x [list [expr {$xoff - 1.4}] [expr {$xoff + 1.4}]] {
+    foreach y [concat $sources 47.25 47.75] { via via1 $x $y }
+    rect metal2 [expr {$x - 0.25}] 47.12 [expr {$x + 0.25}] [expr {[lindex $sources 0] + 0.13}]
+}
+# one well with m_src, whose well ends 0.4 um below
+rect nwell [expr {[dv m_src x] - 5.26}] 47.3 [expr {$xoff + 3.095}] 47.8
+# en_n: from the join east, down to y = 48.3 and on to the cell edge in metal4
+set yen_n 48.3
+stack [expr {$xoff + 2.32}] [expr {$yoff + 2.37}] 1 4
+hw metal4 [expr {$xoff + 2.32}] 7.35 [expr {$yoff + 2.37}]
+vw metal4 7.2 $yen_n [expr {$yoff + 2.52}]
+hw metal4 7.05 17.0 $yen_n
 
 # VSS: the input device's sources on a 1.2 um strap, then down a 1.2 um column at x = 14.5 to
 # the rail, both in metal2 and metal3. The column takes c_comp's bottom plate, 1.35 um clear
@@ -286,21 +321,38 @@ foreach {n dx} {m_cmtail 0 m_cmp 0.6 m_cmn -0.6 m_repn 0} {
 foreach n {m_cmtail m_repn} {
     rect metal1 [expr {[src $n]-0.115}] [dv $n rb] [expr {[src $n]+0.115}] [dv $n ym]
 }
-# VDD: the loads' and replica pfet's sources and rings on metal2, from the metal4 line that
-# comes down the axis from the VDD rail
+# VDD: the rings of the loads and of the replica pfet from the metal4 line that comes down the
+# axis from the VDD rail
 set yv [expr {2*[dv m_cmld y] - [dv m_cmld rb]}]
 set yr [expr {2*[dv m_repp y] - [dv m_repp rb]}]
-foreach n {m_cmld m_cmlo} { via via1 [src $n] 11.2 ; vw metal2 [src $n] 11.2 $yv 0.26 }
-hw metal2 [expr {[src m_cmld]-0.165}] [expr {[src m_cmlo]+0.165}] $yv 0.26
 via via1 [dv m_cmld x] $yv
-via via1 [src m_repp] 10.6
-vw metal2 [src m_repp] 10.6 $yr 0.26
+hw metal2 [expr {[dv m_cmld x]-0.165}] 0.19 $yv 0.26
 stack [dv m_repp x] $yr 1 4
 stack 0 $yv 2 4
 vw metal4 0 $yv 47.5
 hw metal4 -0.15 [expr {[dv m_repp x]+0.3}] $yv
 vw metal4 [dv m_repp x] $yr $yv 0.6
 stack 0 47.5 1 4
+# m_repoff 13/0.15 in 2 fingers between the loads and the replica pfet, its ring level with
+# theirs and one well with both; its ring and sources on the metal4 line. At L = 0.15 the gate
+# pads alternate between the rows, joined on the east.
+set xrepoff 4.35
+mos m_repoff pfet_01v8_hvt $xrepoff $yv 13 0.15 2 gt {gt gb} top e
+rect nwell 2.1 [expr {[dv m_cmlo rb] - 0.265}] 3.2 [expr {$yv + 0.265}]
+rect nwell 5.5 [expr {[dv m_repp rb] - 0.265}] 6.6 [expr {$yr + 0.265}]
+stack $xrepoff $yv 1 4
+set xsources [list [src m_repoff] [lindex [dv m_repoff xs] 2]]
+foreach x $xsources { via via1 $x 11.2 ; vw metal2 $x 11.2 $yv 0.26 }
+hw metal2 [expr {[lindex $xsources 0]-0.13}] [expr {[lindex $xsources 1]+0.13}] $yv 0.26
+# vdd_rep: m_repoff's drain east to the replica pfet's source on metal2, and west over vcmfb
+# on metal3 to the loads' sources
+via via1 [drn m_repoff] 10.6
+via via1 [src m_repp] 10.6
+hw metal2 [drn m_repoff] [expr {[src m_repp]+0.165}] 10.6 0.26
+foreach n {m_cmld m_cmlo} { via via1 [src $n] 10.6 }
+hw metal2 [expr {[src m_cmld]-0.165}] [expr {[src m_cmlo]+0.165}] 10.6 0.26
+foreach x [list [src m_cmlo] [drn m_repoff]] { via via2 $x 10.6 }
+hw metal3 [src m_cmlo] [drn m_repoff] 10.6
 # vcmtail: cmp and cmn sources, cmtail drain
 foreach x [list [drn m_cmtail] [src m_cmp] [src m_cmn]] { via via1 $x 5.6 }
 hw metal2 [expr {[drn m_cmtail]-0.165}] [expr {[src m_cmn]+0.165}] 5.6 0.26
@@ -330,6 +382,28 @@ via via2 $xfb 7.2
 vw metal3 $xfb 2.2 7.2
 via via3 $xfb 2.2
 vw metal4 $xfb -1.65 2.2
+# m_cmoff 0.42/0.15 under m_repoff, its drain on metal2 to the via stack where vcmfb leaves
+# for c_cm, its source and ring into the VSS rail
+mos m_cmoff nfet_01v8 3.2 1.4 0.42 0.15 1 gb gt bot
+lassign [dv m_cmoff xs] xdrain xsource
+vw metal1 [dv m_cmoff x] 0.9 [dv m_cmoff rb] 0.4
+rect metal1 [expr {$xsource-0.115}] [dv m_cmoff rb] [expr {$xsource+0.115}] [dv m_cmoff ym]
+via via1 $xdrain [dv m_cmoff ym]
+hw metal2 $xfb $xdrain [dv m_cmoff ym] 0.26
+via via2 $xfb 2.2
+# en_n: m_cmoff's gate in metal1 from m_repoff's lower gate row, so that it passes under the
+# cms line in metal1 only; the upper row out to x = 6 and y = 13 on metal3, then up to the
+# top on metal4 at x = 11, where it crosses none of the pair's input tracks
+set xen_n 6.0
+hw metal1 [expr {$xrepoff + 0.93}] 5.915 [dv m_repoff gb] 0.23
+vw metal1 5.8 [expr {[dv m_cmoff gt] - 0.115}] [expr {[dv m_repoff gb] + 0.115}] 0.23
+hw metal1 [dv m_cmoff x] 5.915 [dv m_cmoff gt] 0.23
+hw metal1 [expr {$xrepoff + 0.93}] [expr {$xen_n + 0.165}] [dv m_repoff gt] 0.23
+stack $xen_n [dv m_repoff gt] 1 3
+vw metal3 $xen_n [dv m_repoff gt] 13.0
+hw metal3 [expr {$xen_n - 0.15}] 11.3 13.0
+via via3 11.0 13.0
+vw metal4 11.0 13.0 $yen_n
 # vsw: cmn gate east on metal2 to the replica's drains, each drain joined to its gate
 via via1 [dv m_cmn x] [dv m_cmn gb]
 hw metal2 [dv m_cmn x] [expr {[drn m_repn]+0.165}] [dv m_cmn gb] 0.26
@@ -391,6 +465,10 @@ for {set x -33.0} {$x < $xe - 1.5} {set x [expr {$x + 3.0}]} {
 }
 # vbp across the top, joining both TIAs' gate stubs
 hw metal2 -18.5 18.5 48.6 0.3
+# en_n across the top on metal4, joining both TIAs' stubs and the PA's line at x = 11, with the
+# port's stub at x = 7
+hw metal4 -17.5 17.5 $yen_n
+vw metal4 7.0 $yen_n 49.5
 
 # vtia_main: the main TIA's out, down to the PA's inn track
 hw metal2 -17.5 -16.35 43.75 0.26
@@ -455,6 +533,7 @@ label_port cms metal3 $xcms 4.3
 label_port cmr metal3 $xcmr 4.3
 label_port vbn metal3 -5.15 49.35
 label_port vbp metal2 0 48.6
+label_port en_n metal4 7.0 49.35
 label_port VDD metal1 0 47.5
 label_port VSS metal1 0 0.5
 

@@ -13,6 +13,7 @@ module dhow_lane_bench;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
+  logic en = 1'b1;
   real iph;
   logic dout, cmp, done;
   logic [5:0] code;
@@ -20,6 +21,7 @@ module dhow_lane_bench;
   dhow_lane_model #(`LANE_PARAMETERS) lane (
       .clk  (clk),
       .rst_n(rst_n),
+      .en   (en),
       .iph  (iph),
       .dout (dout),
       .cmp  (cmp),
@@ -87,12 +89,12 @@ module dhow_lane_bench;
     $display("noise_points = %0d", NOISE_POINTS);
   endtask
 
-  // 1010 from the start, rst_n released at 800 ns, the search done by the switch
+  // 1010 from the start, rst_n released at 100 ns, the search done by the switch
   task automatic train();
     logic bit_last;
     bit_last = 1'b0;
     fork
-      #(800.0) rst_n = 1'b1;
+      #(100.0) rst_n = 1'b1;
     join_none
     while ($realtime < SWITCH_NS - UI_NS / 2) begin
       send(!bit_last, bit_last);

@@ -4,7 +4,8 @@
 // Real-number model of one receive lane. Currents in A, voltages in V, times in s; the
 // simulator's time unit is ns. From the post amplifier on, signals are the differential ones.
 // ngspice's devices are silent in a transient, so the input noise here is an estimate from the
-// lane's .noise result, fitted by model/lane.py.
+// lane's .noise result, fitted by model/lane.py. en reaches the logic alone, and the model's
+// analog path stays settled while it is low.
 module dhow_lane_model #(
     parameter real DT_NS = 0.01,
 
@@ -59,6 +60,7 @@ module dhow_lane_model #(
 ) (
     input  wire logic       clk,
     input  wire logic       rst_n,
+    input  wire logic       en,
     input  var real         iph,
     output logic            dout,
     output logic            cmp,
@@ -112,6 +114,7 @@ module dhow_lane_model #(
   real x_la3, x_la3_last, v_la3;
   real v_cmp1, v_cmp1_last, v_cmp2;
   real noise_white, noise_slope, noise_slope_last;
+  logic comp_clk;
   // the seed is read and written by $dist_normal, which lint does not count as a use
   /* verilator lint_off UNUSEDSIGNAL */
   integer random_seed;
@@ -120,11 +123,13 @@ module dhow_lane_model #(
   offset_search #(
       .SETTLE(SETTLE)
   ) search (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .cmp  (cmp),
-      .code (code),
-      .done (done)
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .en      (en),
+      .cmp     (cmp),
+      .code    (code),
+      .done    (done),
+      .comp_clk(comp_clk)
   );
 
   initial begin
@@ -210,8 +215,9 @@ module dhow_lane_model #(
     v_cmp2 = K_CMP2 * v_cmp2 + G_CMP2 * (v_cmp1 + v_cmp1_last);
   end
 
-  // the comparator decides on the falling clock edge, the logic reads it on the rising one
-  always_ff @(negedge clk) begin
+  // the comparator decides on the falling edge of the logic's gated clock, the logic reads it on
+  // the rising one
+  always_ff @(negedge comp_clk) begin
     cmp <= v_cmp2 > V_OS_CMP;
   end
 

@@ -10,7 +10,8 @@ import numpy as np
 from eye.wrdata import EyeError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2",
+             "sky130_fd_sc_hd__nor2_2", "sky130_fd_sc_hd__nand2_2"]
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -299,17 +300,36 @@ def write_bench(folder, parameters, settings, seed, noise):
 
 
 SOURCES = ["model/dhow_lane_bench.sv", "model/dhow_lane_model.sv", "rtl/offset_search.sv"]
+KIT_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
+# the kit's functional models, whose unit delays are left empty so that the gated clock keeps
+# the clock's edges
+KIT_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+
+
+def kit_models():
+    """The standard cells' functional Verilog models, for the logic's clock gate."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    paths = [folder / name for name in KIT_MODELS]
+    for path in paths:
+        if not path.is_file():
+            raise ModelError(f"{path} is missing")
+    return [str(path) for path in paths]
 
 
 def simulate(folder, parameters, settings, seed=1, noise=True, engine="icarus", log="model.log"):
     """Run the model's testbench; returns the printed figures and the simulation's cpu seconds."""
     write_bench(folder, parameters, settings, seed, noise)
-    sources = [str(ROOT / source) for source in SOURCES]
+    sources = [str(ROOT / source) for source in SOURCES] + kit_models()
     if engine == "icarus":
-        build = ["iverilog", "-g2012", "-I", str(folder), "-s", "dhow_lane_bench", "-o", "model.vvp", *sources]
+        build = ["iverilog", "-g2012", *KIT_DEFINES, "-I", str(folder), "-s", "dhow_lane_bench", "-o", "model.vvp",
+                 *sources]
         run = ["vvp", "-n", "model.vvp"]
     elif engine == "verilator":
-        build = ["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+        # The search's registers stand still on their gated clock while the reset is low, so only
+        # the reset's falling edge sets them. Verilator starts its signals at 0 without that edge
+        # unless told to trigger one, as Icarus does from x.
+        build = ["verilator", "--binary", "--timing", "--x-initial-edge", "-O3", "-Wno-fatal", "-Wno-lint",
+                 "-Wno-style", *KIT_DEFINES,
                  "--top-module", "dhow_lane_bench", "-I" + str(folder), "--Mdir", "model_obj", "-o", "model", *sources]
         run = ["model_obj/model"]
     else:

@@ -15,6 +15,8 @@ C {ipin.sym} -540 0 0 0 {name=p1 lab=ibias}
 C {opin.sym} -560 40 0 0 {name=p2 lab=vbn}
 C {opin.sym} -560 80 0 0 {name=p3 lab=vbp}
 C {opin.sym} -560 120 0 0 {name=p4 lab=vbd}
+C {ipin.sym} -540 240 0 0 {name=p7 lab=en}
+C {ipin.sym} -540 280 0 0 {name=p8 lab=en_n}
 C {iopin.sym} -560 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -560 200 0 0 {name=p6 lab=VSS}
 
@@ -150,3 +152,34 @@ N 1600 1280 1600 1300 {}
 C {lab_pin.sym} 1600 1300 0 1 {name=l47 lab=VSS}
 
 T {wire estimates, removed once the extracted netlist replaces them} 1100 1360 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=m_off_ibias W=0.42 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+N 2420 -30 2420 -50 {}
+C {lab_pin.sym} 2420 -50 0 1 {name=l48 lab=ibias}
+C {lab_pin.sym} 2380 0 0 0 {name=l49 lab=en_n}
+N 2420 0 2510 0 {}
+C {lab_pin.sym} 2510 0 0 1 {name=l50 lab=VSS}
+N 2420 30 2420 50 {}
+C {lab_pin.sym} 2420 50 0 1 {name=l51 lab=VSS}
+T {power-down: empties the bank's gates, so that the DAC and every mirror of ibias stop at once
+instead of decaying over a millisecond through the bank's own subthreshold current} 2600 -20 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=m_off_vbn W=0.42 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+N 2420 270 2420 250 {}
+C {lab_pin.sym} 2420 250 0 1 {name=l52 lab=vbn}
+C {lab_pin.sym} 2380 300 0 0 {name=l53 lab=en_n}
+N 2420 300 2510 300 {}
+C {lab_pin.sym} 2510 300 0 1 {name=l54 lab=VSS}
+N 2420 330 2420 350 {}
+C {lab_pin.sym} 2420 350 0 1 {name=l55 lab=VSS}
+T {power-down: PA tail and common-mode tail off} 2600 280 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=m_off_vbp W=0.42 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
+N 2420 570 2420 550 {}
+C {lab_pin.sym} 2420 550 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} 2380 600 0 0 {name=l57 lab=en}
+N 2420 600 2510 600 {}
+C {lab_pin.sym} 2510 600 0 1 {name=l58 lab=VDD}
+N 2420 630 2420 650 {}
+C {lab_pin.sym} 2420 650 0 1 {name=l59 lab=vbp}
+T {power-down: the TIA sources off, vbp at VDD} 2600 580 0 0 0.2 0.2 {}

@@ -17,10 +17,14 @@ L 4 60 0 80 0 {}
 L 4 60 20 80 20 {}
 L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
+L 4 -40 60 -40 80 {}
+L 4 -20 60 -20 80 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=ibias dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=vbn dir=out}
 B 5 77.5 -2.5 82.5 2.5 {name=vbp dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=vbd dir=out}
+B 5 -42.5 77.5 -37.5 82.5 {name=en dir=in}
+B 5 -22.5 77.5 -17.5 82.5 {name=en_n dir=in}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 T {ibias} -55 -6 0 0 0.2 0.2 {}

@@ -19,6 +19,7 @@ C {ipin.sym} -640 80 0 0 {name=p3 lab=clk}
 C {opin.sym} -660 120 0 0 {name=p4 lab=cmp}
 C {iopin.sym} -660 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -660 200 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -640 240 0 0 {name=p7 lab=en_n}
 
 T {averaging filter, inp side} -60 -150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 2 0 {name=r1_p W=1 L=146.9 model=res_high_po}
@@ -85,10 +86,10 @@ T {two gate inputs} 200 1880 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=clk_p W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 20 1670 20 1650 {}
-C {lab_pin.sym} 20 1650 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 20 1650 0 1 {name=l21 lab=vdd_comp}
 C {lab_pin.sym} -20 1700 0 0 {name=l22 lab=clk}
 N 20 1700 110 1700 {}
-C {lab_pin.sym} 110 1700 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 110 1700 0 1 {name=l23 lab=vdd_comp}
 N 20 1730 20 1750 {}
 C {lab_pin.sym} 20 1750 0 1 {name=l24 lab=clk_n}
 T {twice the nfet} 200 1680 0 0 0.2 0.2 {}
@@ -165,20 +166,20 @@ T {matched to lat_np} 1300 780 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1000 0 0 {name=lat_pp W=2 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 970 1120 950 {}
-C {lab_pin.sym} 1120 950 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 1120 950 0 1 {name=l49 lab=vdd_comp}
 C {lab_pin.sym} 1080 1000 0 0 {name=l50 lab=reset_n}
 N 1120 1000 1210 1000 {}
-C {lab_pin.sym} 1210 1000 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 1210 1000 0 1 {name=l51 lab=vdd_comp}
 N 1120 1030 1120 1050 {}
 C {lab_pin.sym} 1120 1050 0 1 {name=l52 lab=set_n}
 T {acts after the decision, offset hardly matters} 1300 980 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1200 0 0 {name=lat_pn W=2 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 1170 1120 1150 {}
-C {lab_pin.sym} 1120 1150 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1120 1150 0 1 {name=l53 lab=vdd_comp}
 C {lab_pin.sym} 1080 1200 0 0 {name=l54 lab=set_n}
 N 1120 1200 1210 1200 {}
-C {lab_pin.sym} 1210 1200 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1210 1200 0 1 {name=l55 lab=vdd_comp}
 N 1120 1230 1120 1250 {}
 C {lab_pin.sym} 1120 1250 0 1 {name=l56 lab=reset_n}
 T {matched to lat_pp} 1300 1180 0 0 0.2 0.2 {}
@@ -186,40 +187,40 @@ T {matched to lat_pp} 1300 1180 0 0 0.2 0.2 {}
 T {reset switches} 1040 1290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1400 0 0 {name=rst_op W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 1370 1120 1350 {}
-C {lab_pin.sym} 1120 1350 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 1120 1350 0 1 {name=l57 lab=vdd_comp}
 C {lab_pin.sym} 1080 1400 0 0 {name=l58 lab=eval}
 N 1120 1400 1210 1400 {}
-C {lab_pin.sym} 1210 1400 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 1210 1400 0 1 {name=l59 lab=vdd_comp}
 N 1120 1430 1120 1450 {}
 C {lab_pin.sym} 1120 1450 0 1 {name=l60 lab=set_n}
 T {precharges in under 1 ns} 1300 1380 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1600 0 0 {name=rst_on W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 1570 1120 1550 {}
-C {lab_pin.sym} 1120 1550 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 1120 1550 0 1 {name=l61 lab=vdd_comp}
 C {lab_pin.sym} 1080 1600 0 0 {name=l62 lab=eval}
 N 1120 1600 1210 1600 {}
-C {lab_pin.sym} 1210 1600 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 1210 1600 0 1 {name=l63 lab=vdd_comp}
 N 1120 1630 1120 1650 {}
 C {lab_pin.sym} 1120 1650 0 1 {name=l64 lab=reset_n}
 T {matched to rst_op} 1300 1580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1800 0 0 {name=rst_dp W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 1770 1120 1750 {}
-C {lab_pin.sym} 1120 1750 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 1120 1750 0 1 {name=l65 lab=vdd_comp}
 C {lab_pin.sym} 1080 1800 0 0 {name=l66 lab=eval}
 N 1120 1800 1210 1800 {}
-C {lab_pin.sym} 1210 1800 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 1210 1800 0 1 {name=l67 lab=vdd_comp}
 N 1120 1830 1120 1850 {}
 C {lab_pin.sym} 1120 1850 0 1 {name=l68 lab=vdrain_p}
 T {returns the pair's channel charge as fast as comp_p steps} 1300 1780 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 2000 0 0 {name=rst_dn W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 1970 1120 1950 {}
-C {lab_pin.sym} 1120 1950 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 1120 1950 0 1 {name=l69 lab=vdd_comp}
 C {lab_pin.sym} 1080 2000 0 0 {name=l70 lab=eval}
 N 1120 2000 1210 2000 {}
-C {lab_pin.sym} 1210 2000 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} 1210 2000 0 1 {name=l71 lab=vdd_comp}
 N 1120 2030 1120 2050 {}
 C {lab_pin.sym} 1120 2050 0 1 {name=l72 lab=vdrain_n}
 T {matched to rst_dp} 1300 1980 0 0 0.2 0.2 {}
@@ -239,10 +240,10 @@ T {small load on set_n} 2400 180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=buf_set_p W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 2220 -30 2220 -50 {}
-C {lab_pin.sym} 2220 -50 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 2220 -50 0 1 {name=l77 lab=vdd_comp}
 C {lab_pin.sym} 2180 0 0 0 {name=l78 lab=set_n}
 N 2220 0 2310 0 {}
-C {lab_pin.sym} 2310 0 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 2310 0 0 1 {name=l79 lab=vdd_comp}
 N 2220 30 2220 50 {}
 C {lab_pin.sym} 2220 50 0 1 {name=l80 lab=set}
 T {twice the nfet} 2400 -20 0 0 0.2 0.2 {}
@@ -259,10 +260,10 @@ T {matched to buf_set_n} 2400 580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=buf_reset_p W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 2220 370 2220 350 {}
-C {lab_pin.sym} 2220 350 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 2220 350 0 1 {name=l85 lab=vdd_comp}
 C {lab_pin.sym} 2180 400 0 0 {name=l86 lab=reset_n}
 N 2220 400 2310 400 {}
-C {lab_pin.sym} 2310 400 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 2310 400 0 1 {name=l87 lab=vdd_comp}
 N 2220 430 2220 450 {}
 C {lab_pin.sym} 2220 450 0 1 {name=l88 lab=reset}
 T {matched to buf_set_p} 2400 380 0 0 0.2 0.2 {}
@@ -292,10 +293,10 @@ T {nor of set and reset} 2400 980 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=done_c W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 2220 1170 2220 1150 {}
-C {lab_pin.sym} 2220 1150 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 2220 1150 0 1 {name=l97 lab=vdd_comp}
 C {lab_pin.sym} 2180 1200 0 0 {name=l98 lab=set}
 N 2220 1200 2310 1200 {}
-C {lab_pin.sym} 2310 1200 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 2310 1200 0 1 {name=l99 lab=vdd_comp}
 N 2220 1230 2220 1250 {}
 C {lab_pin.sym} 2220 1250 0 1 {name=l100 lab=vdone}
 T {stacked} 2400 1180 0 0 0.2 0.2 {}
@@ -305,27 +306,27 @@ N 2220 1370 2220 1350 {}
 C {lab_pin.sym} 2220 1350 0 1 {name=l101 lab=vdone}
 C {lab_pin.sym} 2180 1400 0 0 {name=l102 lab=reset}
 N 2220 1400 2310 1400 {}
-C {lab_pin.sym} 2310 1400 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 2310 1400 0 1 {name=l103 lab=vdd_comp}
 N 2220 1430 2220 1450 {}
 C {lab_pin.sym} 2220 1450 0 1 {name=l104 lab=done_n}
 T {stacked} 2400 1380 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1600 0 0 {name=hold_a W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 2220 1570 2220 1550 {}
-C {lab_pin.sym} 2220 1550 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 2220 1550 0 1 {name=l105 lab=vdd_comp}
 C {lab_pin.sym} 2180 1600 0 0 {name=l106 lab=done_n}
 N 2220 1600 2310 1600 {}
-C {lab_pin.sym} 2310 1600 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 2310 1600 0 1 {name=l107 lab=vdd_comp}
 N 2220 1630 2220 1650 {}
 C {lab_pin.sym} 2220 1650 0 1 {name=l108 lab=hold}
 T {nand latch, set by done_n} 2400 1580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1800 0 0 {name=hold_b W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 2220 1770 2220 1750 {}
-C {lab_pin.sym} 2220 1750 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 2220 1750 0 1 {name=l109 lab=vdd_comp}
 C {lab_pin.sym} 2180 1800 0 0 {name=l110 lab=hold_n}
 N 2220 1800 2310 1800 {}
-C {lab_pin.sym} 2310 1800 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 2310 1800 0 1 {name=l111 lab=vdd_comp}
 N 2220 1830 2220 1850 {}
 C {lab_pin.sym} 2220 1850 0 1 {name=l112 lab=hold}
 T {minimum} 2400 1780 0 0 0.2 0.2 {}
@@ -352,20 +353,20 @@ T {stacked} 2400 2180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=hold_n_a W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 3320 -30 3320 -50 {}
-C {lab_pin.sym} 3320 -50 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 3320 -50 0 1 {name=l121 lab=vdd_comp}
 C {lab_pin.sym} 3280 0 0 0 {name=l122 lab=clk_n}
 N 3320 0 3410 0 {}
-C {lab_pin.sym} 3410 0 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 3410 0 0 1 {name=l123 lab=vdd_comp}
 N 3320 30 3320 50 {}
 C {lab_pin.sym} 3320 50 0 1 {name=l124 lab=hold_n}
 T {nand latch, cleared while clk is high} 3500 -20 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3300 200 0 0 {name=hold_n_b W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 3320 170 3320 150 {}
-C {lab_pin.sym} 3320 150 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 3320 150 0 1 {name=l125 lab=vdd_comp}
 C {lab_pin.sym} 3280 200 0 0 {name=l126 lab=hold}
 N 3320 200 3410 200 {}
-C {lab_pin.sym} 3410 200 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 3410 200 0 1 {name=l127 lab=vdd_comp}
 N 3320 230 3320 250 {}
 C {lab_pin.sym} 3320 250 0 1 {name=l128 lab=hold_n}
 T {minimum} 3500 180 0 0 0.2 0.2 {}
@@ -392,20 +393,20 @@ T {stacked} 3500 580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3300 800 0 0 {name=eval_n_a W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 3320 770 3320 750 {}
-C {lab_pin.sym} 3320 750 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 3320 750 0 1 {name=l137 lab=vdd_comp}
 C {lab_pin.sym} 3280 800 0 0 {name=l138 lab=clk_n}
 N 3320 800 3410 800 {}
-C {lab_pin.sym} 3410 800 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} 3410 800 0 1 {name=l139 lab=vdd_comp}
 N 3320 830 3320 850 {}
 C {lab_pin.sym} 3320 850 0 1 {name=l140 lab=eval_n}
 T {nand of clk_n and hold_n} 3500 780 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3300 1000 0 0 {name=eval_n_b W=1 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 3320 970 3320 950 {}
-C {lab_pin.sym} 3320 950 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 3320 950 0 1 {name=l141 lab=vdd_comp}
 C {lab_pin.sym} 3280 1000 0 0 {name=l142 lab=hold_n}
 N 3320 1000 3410 1000 {}
-C {lab_pin.sym} 3410 1000 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 3410 1000 0 1 {name=l143 lab=vdd_comp}
 N 3320 1030 3320 1050 {}
 C {lab_pin.sym} 3320 1050 0 1 {name=l144 lab=eval_n}
 T {drives one inverter} 3500 980 0 0 0.2 0.2 {}
@@ -442,10 +443,10 @@ T {tail, reset gates and comp caps, about 150 fF in 0.1 ns} 3500 1580 0 0 0.2 0.
 
 C {sky130_fd_pr/pfet_01v8.sym} 3300 1800 0 0 {name=eval_b W=12 L=0.15 nf=6 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 3320 1770 3320 1750 {}
-C {lab_pin.sym} 3320 1750 0 1 {name=l157 lab=VDD}
+C {lab_pin.sym} 3320 1750 0 1 {name=l157 lab=vdd_comp}
 C {lab_pin.sym} 3280 1800 0 0 {name=l158 lab=eval_n}
 N 3320 1800 3410 1800 {}
-C {lab_pin.sym} 3410 1800 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 3410 1800 0 1 {name=l159 lab=vdd_comp}
 N 3320 1830 3320 1850 {}
 C {lab_pin.sym} 3320 1850 0 1 {name=l160 lab=eval}
 T {twice the nfet} 3500 1780 0 0 0.2 0.2 {}
@@ -473,10 +474,10 @@ T {small} 4600 180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 4400 400 0 0 {name=nor_q_c W=2 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 4420 370 4420 350 {}
-C {lab_pin.sym} 4420 350 0 1 {name=l169 lab=VDD}
+C {lab_pin.sym} 4420 350 0 1 {name=l169 lab=vdd_comp}
 C {lab_pin.sym} 4380 400 0 0 {name=l170 lab=reset}
 N 4420 400 4510 400 {}
-C {lab_pin.sym} 4510 400 0 1 {name=l171 lab=VDD}
+C {lab_pin.sym} 4510 400 0 1 {name=l171 lab=vdd_comp}
 N 4420 430 4420 450 {}
 C {lab_pin.sym} 4420 450 0 1 {name=l172 lab=vnor_q}
 T {stacked, wide for a fast rising edge} 4600 380 0 0 0.2 0.2 {}
@@ -486,7 +487,7 @@ N 4420 570 4420 550 {}
 C {lab_pin.sym} 4420 550 0 1 {name=l173 lab=vnor_q}
 C {lab_pin.sym} 4380 600 0 0 {name=l174 lab=q_n}
 N 4420 600 4510 600 {}
-C {lab_pin.sym} 4510 600 0 1 {name=l175 lab=VDD}
+C {lab_pin.sym} 4510 600 0 1 {name=l175 lab=vdd_comp}
 N 4420 630 4420 650 {}
 C {lab_pin.sym} 4420 650 0 1 {name=l176 lab=q}
 T {stacked} 4600 580 0 0 0.2 0.2 {}
@@ -513,10 +514,10 @@ T {as in the q gate} 4600 980 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 4400 1200 0 0 {name=nor_qn_c W=2 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 4420 1170 4420 1150 {}
-C {lab_pin.sym} 4420 1150 0 1 {name=l185 lab=VDD}
+C {lab_pin.sym} 4420 1150 0 1 {name=l185 lab=vdd_comp}
 C {lab_pin.sym} 4380 1200 0 0 {name=l186 lab=set}
 N 4420 1200 4510 1200 {}
-C {lab_pin.sym} 4510 1200 0 1 {name=l187 lab=VDD}
+C {lab_pin.sym} 4510 1200 0 1 {name=l187 lab=vdd_comp}
 N 4420 1230 4420 1250 {}
 C {lab_pin.sym} 4420 1250 0 1 {name=l188 lab=vnor_qn}
 T {as in the q gate} 4600 1180 0 0 0.2 0.2 {}
@@ -526,7 +527,7 @@ N 4420 1370 4420 1350 {}
 C {lab_pin.sym} 4420 1350 0 1 {name=l189 lab=vnor_qn}
 C {lab_pin.sym} 4380 1400 0 0 {name=l190 lab=q}
 N 4420 1400 4510 1400 {}
-C {lab_pin.sym} 4510 1400 0 1 {name=l191 lab=VDD}
+C {lab_pin.sym} 4510 1400 0 1 {name=l191 lab=vdd_comp}
 N 4420 1430 4420 1450 {}
 C {lab_pin.sym} 4420 1450 0 1 {name=l192 lab=q_n}
 T {as in the q gate} 4600 1380 0 0 0.2 0.2 {}
@@ -544,10 +545,10 @@ T {one standard-cell input and its wire} 4600 1880 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 4400 1700 0 0 {name=out_p W=2 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 4420 1670 4420 1650 {}
-C {lab_pin.sym} 4420 1650 0 1 {name=l197 lab=VDD}
+C {lab_pin.sym} 4420 1650 0 1 {name=l197 lab=vdd_comp}
 C {lab_pin.sym} 4380 1700 0 0 {name=l198 lab=q_n}
 N 4420 1700 4510 1700 {}
-C {lab_pin.sym} 4510 1700 0 1 {name=l199 lab=VDD}
+C {lab_pin.sym} 4510 1700 0 1 {name=l199 lab=vdd_comp}
 N 4420 1730 4420 1750 {}
 C {lab_pin.sym} 4420 1750 0 1 {name=l200 lab=cmp}
 T {twice the nfet} 4600 1680 0 0 0.2 0.2 {}
@@ -683,3 +684,15 @@ N 3000 2820 3000 2800 {}
 C {lab_pin.sym} 3000 2800 0 1 {name=l251 lab=cmp}
 N 3000 2880 3000 2900 {}
 C {lab_pin.sym} 3000 2900 0 1 {name=l252 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5000 -1000 0 0 {name=m_off W=20 L=0.15 nf=4 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8_hvt}
+N 5020 -1030 5020 -1050 {}
+C {lab_pin.sym} 5020 -1050 0 1 {name=l253 lab=VDD}
+C {lab_pin.sym} 4980 -1000 0 0 {name=l254 lab=en_n}
+N 5020 -1000 5110 -1000 {}
+C {lab_pin.sym} 5110 -1000 0 1 {name=l255 lab=VDD}
+N 5020 -970 5020 -950 {}
+C {lab_pin.sym} 5020 -950 0 1 {name=l256 lab=vdd_comp}
+T {power-down header, open while en_n is high. Without it the comparator's static gates leak
+0.87 uA at ff_hot, most of the lane's budget of 1 uA. The clock is gated after the search, so
+the header carries the precharge and regeneration currents only while the search runs} 5200 -1020 0 0 0.2 0.2 {}

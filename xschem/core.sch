@@ -19,6 +19,7 @@ C {opin.sym} -720 40 0 0 {name=p7 lab=cms}
 C {ipin.sym} -700 80 0 0 {name=p8 lab=cmr}
 C {ipin.sym} -700 120 0 0 {name=p9 lab=vbn}
 C {ipin.sym} -700 160 0 0 {name=p10 lab=vbp}
+C {ipin.sym} -700 280 0 0 {name=p13 lab=en_n}
 C {iopin.sym} -720 200 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -720 240 0 0 {name=p12 lab=VSS}
 
@@ -32,6 +33,7 @@ N 20 -80 20 -100 {}
 C {lab_pin.sym} 20 -100 0 1 {name=l5 lab=VDD}
 N 0 80 0 100 {}
 C {lab_pin.sym} 0 100 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} -40 80 0 0 {name=l39 lab=en_n}
 T {main TIA, matched to xtia_dummy} 260 -20 0 0 0.2 0.2 {}
 
 C {tia.sym} 0 350 0 0 {name=xtia_dummy}
@@ -44,6 +46,7 @@ N 20 270 20 250 {}
 C {lab_pin.sym} 20 250 0 1 {name=l11 lab=VDD}
 N 0 430 0 450 {}
 C {lab_pin.sym} 0 450 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} -40 430 0 0 {name=l40 lab=en_n}
 T {dummy TIA, matched to xtia_main and mirrored about the PA's axis} 260 330 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 650 0 0 {name=c_pd_dummy W=6.92 L=6.92 MF=1 model=cap_mim_m3_1}
@@ -95,5 +98,6 @@ N 1400 -100 1400 -120 {}
 C {lab_pin.sym} 1400 -120 0 1 {name=l29 lab=VDD}
 N 1400 100 1400 120 {}
 C {lab_pin.sym} 1400 120 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 1360 100 0 0 {name=l41 lab=en_n}
 
 T {no estimated wire loads: the core is drawn (layout/core.tcl), and the benches simulate its extraction} 1300 400 0 0 0.2 0.2 {}

@@ -23,6 +23,7 @@ L 4 -40 -120 -40 -100 {}
 L 4 -20 -120 -20 -100 {}
 L 4 20 -120 20 -100 {}
 L 4 0 100 0 120 {}
+L 4 -40 100 -40 120 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=iin dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=fb dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=iref dir=inout}
@@ -33,6 +34,7 @@ B 5 97.5 37.5 102.5 42.5 {name=cms dir=out}
 B 5 -102.5 37.5 -97.5 42.5 {name=cmr dir=in}
 B 5 -42.5 -122.5 -37.5 -117.5 {name=vbn dir=in}
 B 5 -22.5 -122.5 -17.5 -117.5 {name=vbp dir=in}
+B 5 -42.5 117.5 -37.5 122.5 {name=en_n dir=in}
 B 5 17.5 -122.5 22.5 -117.5 {name=VDD dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
 T {iin} -75 -66 0 0 0.2 0.2 {}

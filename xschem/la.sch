@@ -14,6 +14,7 @@ C {opin.sym} -480 -120 0 0 {name=p3 lab=o1p}
 C {opin.sym} -480 -80 0 0 {name=p4 lab=o1n}
 C {opin.sym} -480 -40 0 0 {name=p5 lab=outp}
 C {opin.sym} -480 0 0 0 {name=p6 lab=outn}
+C {ipin.sym} -460 120 0 0 {name=p9 lab=en_n}
 C {iopin.sym} -480 40 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -480 80 0 0 {name=p8 lab=VSS}
 
@@ -26,6 +27,7 @@ N 0 -80 0 -100 {}
 C {lab_pin.sym} 0 -100 0 1 {name=l5 lab=VDD}
 N 0 80 0 100 {}
 C {lab_pin.sym} 0 100 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} -40 80 0 0 {name=l19 lab=en_n}
 
 C {la_stage.sym} 400 0 0 0 {name=xstage2}
 C {lab_pin.sym} 320 -20 0 0 {name=l7 lab=o1p}
@@ -36,6 +38,7 @@ N 400 -80 400 -100 {}
 C {lab_pin.sym} 400 -100 0 1 {name=l11 lab=VDD}
 N 400 80 400 100 {}
 C {lab_pin.sym} 400 100 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 360 80 0 0 {name=l20 lab=en_n}
 
 C {la_stage.sym} 800 0 0 0 {name=xstage3}
 C {lab_pin.sym} 720 -20 0 0 {name=l13 lab=o2p}
@@ -46,3 +49,4 @@ N 800 -80 800 -100 {}
 C {lab_pin.sym} 800 -100 0 1 {name=l17 lab=VDD}
 N 800 80 800 100 {}
 C {lab_pin.sym} 800 100 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 760 80 0 0 {name=l21 lab=en_n}

@@ -19,6 +19,19 @@ C {opin.sym} -560 80 0 0 {name=p3 lab=outp}
 C {opin.sym} -560 120 0 0 {name=p4 lab=outn}
 C {iopin.sym} -560 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -560 200 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -540 240 0 0 {name=p7 lab=en_n}
+
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -250 0 0 {name=m_off W=40 L=0.15 nf=8 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8_hvt}
+N 20 -280 20 -300 {}
+C {lab_pin.sym} 20 -300 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} -20 -250 0 0 {name=l70 lab=en_n}
+N 20 -250 110 -250 {}
+C {lab_pin.sym} 110 -250 0 1 {name=l71 lab=VDD}
+N 20 -220 20 -200 {}
+C {lab_pin.sym} 20 -200 0 1 {name=l72 lab=vdd_stage}
+T {power-down header, open while en_n is high. About 9 mV at tt with the stage balanced, and the replica's
+header in the PA drops the same, so the common mode still lands on the switching point.
+hvt: a pfet_01v8 of this width leaks 0.43 uA at ff_hot while open, the hvt device 0.2 nA} 200 -270 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=m_mnp W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 20 170 20 150 {}
@@ -33,7 +46,7 @@ works in weak inversion. Three stages draw 0.67 mA at tt against the 0.8 mA budg
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=m_mpp W=1.4 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 20 -30 20 -50 {}
-C {lab_pin.sym} 20 -50 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 20 -50 0 1 {name=l5 lab=vdd_stage}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=inp}
 N 20 0 110 0 {}
 C {lab_pin.sym} 110 0 0 1 {name=l7 lab=VDD}
@@ -54,7 +67,7 @@ T {matched to m_mnp} 1300 180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=m_mpn W=1.4 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 -30 1120 -50 {}
-C {lab_pin.sym} 1120 -50 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 1120 -50 0 1 {name=l13 lab=vdd_stage}
 C {lab_pin.sym} 1080 0 0 0 {name=l14 lab=inn}
 N 1120 0 1210 0 {}
 C {lab_pin.sym} 1210 0 0 1 {name=l15 lab=VDD}
@@ -85,7 +98,7 @@ T {lower half of the stack, matched to m_dnn_bot} 1300 780 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 450 0 0 {name=m_dpp W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 420 1120 400 {}
-C {lab_pin.sym} 1120 400 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 1120 400 0 1 {name=l25 lab=vdd_stage}
 C {lab_pin.sym} 1080 450 0 0 {name=l26 lab=outp}
 N 1120 450 1210 450 {}
 C {lab_pin.sym} 1210 450 0 1 {name=l27 lab=VDD}
@@ -115,7 +128,7 @@ T {matched to m_dnp_bot} 200 780 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=m_dpn W=0.7 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 20 420 20 400 {}
-C {lab_pin.sym} 20 400 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 20 400 0 1 {name=l37 lab=vdd_stage}
 C {lab_pin.sym} -20 450 0 0 {name=l38 lab=outn}
 N 20 450 110 450 {}
 C {lab_pin.sym} 110 450 0 1 {name=l39 lab=VDD}
@@ -146,7 +159,7 @@ T {lower half of the stack, matched to m_xnn_bot} 1300 1380 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1050 0 0 {name=m_xpp W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 1020 1120 1000 {}
-C {lab_pin.sym} 1120 1000 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 1120 1000 0 1 {name=l49 lab=vdd_stage}
 C {lab_pin.sym} 1080 1050 0 0 {name=l50 lab=outn}
 N 1120 1050 1210 1050 {}
 C {lab_pin.sym} 1210 1050 0 1 {name=l51 lab=VDD}
@@ -176,7 +189,7 @@ T {matched to m_xnp_bot} 200 1380 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 1050 0 0 {name=m_xpn W=0.49 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 20 1020 20 1000 {}
-C {lab_pin.sym} 20 1000 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 20 1000 0 1 {name=l61 lab=vdd_stage}
 C {lab_pin.sym} -20 1050 0 0 {name=l62 lab=outp}
 N 20 1050 110 1050 {}
 C {lab_pin.sym} 110 1050 0 1 {name=l63 lab=VDD}
@@ -189,6 +202,11 @@ N 0 1620 0 1600 {}
 C {lab_pin.sym} 0 1600 0 1 {name=l65 lab=outp}
 N 0 1680 0 1700 {}
 C {lab_pin.sym} 0 1700 0 1 {name=l66 lab=VSS}
+C {capa.sym} 500 1650 0 0 {name=cw_vdd_stage value=5f}
+N 500 1620 500 1600 {}
+C {lab_pin.sym} 500 1600 0 1 {name=l73 lab=vdd_stage}
+N 500 1680 500 1700 {}
+C {lab_pin.sym} 500 1700 0 1 {name=l74 lab=VSS}
 C {capa.sym} 250 1650 0 0 {name=cw_outn value=2f}
 N 250 1620 250 1600 {}
 C {lab_pin.sym} 250 1600 0 1 {name=l67 lab=outn}

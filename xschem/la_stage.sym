@@ -17,10 +17,12 @@ L 4 60 -20 80 -20 {}
 L 4 60 20 80 20 {}
 L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
+L 4 -40 60 -40 80 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=inp dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=outp dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=outn dir=out}
+B 5 -42.5 77.5 -37.5 82.5 {name=en_n dir=in}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 T {inp} -55 -26 0 0 0.2 0.2 {}
@@ -29,5 +31,6 @@ T {outp} 55 -26 0 1 0.2 0.2 {}
 T {outn} 55 14 0 1 0.2 0.2 {}
 T {VDD} -10 -55 0 0 0.2 0.2 {}
 T {VSS} -10 40 0 0 0.2 0.2 {}
+T {en_n} -55 40 0 0 0.15 0.15 {}
 T {@symname} -30 -5 0 0 0.25 0.25 {}
 T {@name} 65 -80 0 0 0.2 0.2 {}

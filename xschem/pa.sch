@@ -18,6 +18,7 @@ C {ipin.sym} -540 200 0 0 {name=p6 lab=cmr}
 C {ipin.sym} -540 240 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -560 280 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -560 320 0 0 {name=p9 lab=VSS}
+C {ipin.sym} -540 360 0 0 {name=p10 lab=en_n}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=m_inp W=30 L=0.35 nf=6 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8_lvt}
 N 20 -30 20 -50 {}
@@ -109,7 +110,7 @@ same size, device and orientation as m_mnp in la_stage, lvt as it is} 1300 -20 0
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=m_repp W=1.4 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 170 1120 150 {}
-C {lab_pin.sym} 1120 150 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 1120 150 0 1 {name=l33 lab=vdd_rep}
 C {lab_pin.sym} 1080 200 0 0 {name=l34 lab=vsw}
 N 1120 200 1210 200 {}
 C {lab_pin.sym} 1210 200 0 1 {name=l35 lab=VDD}
@@ -142,7 +143,7 @@ T {matched to m_cmp} 1300 580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=m_cmld W=2 L=0.5 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 770 1120 750 {}
-C {lab_pin.sym} 1120 750 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 1120 750 0 1 {name=l45 lab=vdd_rep}
 C {lab_pin.sym} 1080 800 0 0 {name=l46 lab=vmir}
 N 1120 800 1210 800 {}
 C {lab_pin.sym} 1210 800 0 1 {name=l47 lab=VDD}
@@ -152,7 +153,7 @@ T {mirror load, matched pair} 1300 780 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1000 0 0 {name=m_cmlo W=2 L=0.5 nf=1 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8}
 N 1120 970 1120 950 {}
-C {lab_pin.sym} 1120 950 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 1120 950 0 1 {name=l49 lab=vdd_rep}
 C {lab_pin.sym} 1080 1000 0 0 {name=l50 lab=vmir}
 N 1120 1000 1210 1000 {}
 C {lab_pin.sym} 1210 1000 0 1 {name=l51 lab=VDD}
@@ -178,3 +179,27 @@ C {lab_pin.sym} 1100 1450 0 1 {name=l58 lab=VSS}
 T {dominant pole of the common-mode loop, 0.49 pF: 60 deg at ff, -40 C, 1.98 V with high R and C, where 0.25 pF gave 42} 1300 1380 0 0 0.2 0.2 {}
 
 T {no estimated wire loads: the core is drawn (layout/core.tcl), and the benches simulate its extraction} 0 1650 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 0 0 0 {name=m_repoff W=13 L=0.15 nf=2 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8_hvt}
+N 2220 -30 2220 -50 {}
+C {lab_pin.sym} 2220 -50 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 2180 0 0 0 {name=l60 lab=en_n}
+N 2220 0 2310 0 {}
+C {lab_pin.sym} 2310 0 0 1 {name=l61 lab=VDD}
+N 2220 30 2220 50 {}
+C {lab_pin.sym} 2220 50 0 1 {name=l62 lab=vdd_rep}
+T {power-down switch of the replica, open while en_n is high. Sized to the limiter stage's header
+for the replica's and the common-mode loads' 30 uA, so that both drop the same and the switching point still matches.
+The common-mode loads hang from it too: from VDD their path ran through m_cmn into the held vcmfb,
+0.6 uA at ff_hot} 2400 -20 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=m_cmoff W=0.42 L=0.15 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+N 2220 270 2220 250 {}
+C {lab_pin.sym} 2220 250 0 1 {name=l63 lab=vcmfb}
+C {lab_pin.sym} 2180 300 0 0 {name=l64 lab=en_n}
+N 2220 300 2310 300 {}
+C {lab_pin.sym} 2310 300 0 1 {name=l65 lab=VSS}
+N 2220 330 2220 350 {}
+C {lab_pin.sym} 2220 350 0 1 {name=l66 lab=VSS}
+T {holds vcmfb low while powered down: with the amplifier's tail off the node would float,
+and the trim device could then draw current through the loads} 2400 280 0 0 0.2 0.2 {}

@@ -20,6 +20,7 @@ L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
+L 4 -40 80 -40 100 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=inn dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=outp dir=out}
@@ -29,6 +30,7 @@ B 5 -102.5 17.5 -97.5 22.5 {name=cmr dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=in}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+B 5 -42.5 97.5 -37.5 102.5 {name=en_n dir=in}
 T {inp} -75 -46 0 0 0.2 0.2 {}
 T {inn} -75 -26 0 0 0.2 0.2 {}
 T {outp} 75 -46 0 1 0.2 0.2 {}

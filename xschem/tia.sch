@@ -15,6 +15,7 @@ C {opin.sym} -540 -360 0 0 {name=p3 lab=out}
 C {ipin.sym} -520 -320 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -540 -280 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -540 -240 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -520 -200 0 0 {name=p7 lab=en_n}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=m_in W=16 L=0.15 nf=8 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
 N 20 -70 20 -90 {}
@@ -39,7 +40,7 @@ T {current source, carries most of the current, so that r_d sets the gain and no
 
 C {sky130_fd_pr/res_high_po.sym} 0 -440 2 0 {name=r_d W=0.69 L=20 model=res_high_po}
 N 0 -470 0 -490 {}
-C {lab_pin.sym} 0 -490 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 0 -490 0 1 {name=l1 lab=vdd_rd}
 N 0 -410 0 -390 {}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=out}
 N 20 -440 110 -440 {}
@@ -54,6 +55,18 @@ C {lab_pin.sym} 0 210 0 1 {name=l13 lab=fb}
 N 20 160 110 160 {}
 C {lab_pin.sym} 110 160 0 1 {name=l14 lab=VSS}
 T {feedback, 18.6 kOhm from the same optimum} 200 140 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -620 0 0 {name=m_off W=32 L=0.15 nf=8 nrd='0.14/W' nrs='0.14/W' model=pfet_01v8_hvt}
+N 20 -650 20 -670 {}
+C {lab_pin.sym} 20 -670 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} -20 -620 0 0 {name=l22 lab=en_n}
+N 20 -620 110 -620 {}
+C {lab_pin.sym} 110 -620 0 1 {name=l23 lab=VDD}
+N 20 -590 20 -570 {}
+C {lab_pin.sym} 20 -570 0 1 {name=l24 lab=vdd_rd}
+T {power-down switch, open while en_n is high, so that r_d no longer holds the input device on.
+About 0.12 kOhm at tt, 1.2 % of r_d. m_src needs none, vbp rises to VDD once the lane's bias copy opens.
+hvt: a pfet_01v8 of this width leaks 0.5 uA at ff_hot while open, the hvt device 0.14 nA} 200 -640 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -860 0 0 {name=c_comp W=3.1 L=3.1 MF=1 model=cap_mim_m3_1}
 N 0 -890 0 -910 {}

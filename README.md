@@ -63,9 +63,10 @@ symbols' 0.29/W would about double the source and drain resistance and move the 
 | iph | input | photocurrent into the node, 1 to 11 uA, photodiode of 100 fF |
 | ibias | input | 20 uA, sunk by the lane |
 | clk | input | 20 MHz CMOS |
-| rst_n | input | low restarts the search; it must stay low for at least 0.7 us after VDD and ibias are valid |
+| rst_n | input | low restarts the search; it may rise once VDD and ibias are valid, as the lane then waits 14 clocks (0.7 us) for its bias before the first trial |
+| en | input | high runs the lane, low powers it down (below) |
 | dout, doutb | output | full swing, dout high for the high light level |
-| done | output | high once the DAC code is final: on the 56th rising clk edge after rst_n rises, so at most 2.8 us plus the logic's clock-to-output delay after it |
+| done | output | high once the DAC code is final: on the 70th rising clk edge after rst_n and en are both high, so at most 3.5 us plus the logic's clock-to-output delay after that |
 
 ## Results
 

@@ -19,17 +19,23 @@ listed below.
 | iph | input | photocurrent into the node, 1 to 11 uA, from a photodiode of 100 fF |
 | ibias | input | 20 uA, sunk by the lane |
 | clk | input | 20 MHz CMOS |
-| rst_n | input | low restarts the search; low for at least 0.7 us after VDD and ibias are valid |
+| rst_n | input | low restarts the search; it may rise once VDD and ibias are valid |
+| en | input | high runs the lane, low powers it down |
 | dout, doutb | output | full swing, dout high for the high light level |
-| done | output | high once the DAC code is final: on the 56th rising clk edge after rst_n rises, so at most 2.8 us plus the logic's clock-to-output delay after it |
+| done | output | high once the DAC code is final: on the 70th rising clk edge after rst_n and en are both high, so at most 3.5 us plus the logic's clock-to-output delay after that |
 
 ## Operating rules
 
 - ibias is 20 uA into the lane. vbn, vbp and vbd are derived from it inside the lane, so the TIA
   and PA currents and the DAC's LSB follow it.
-- rst_n must stay low for at least 0.7 us after VDD and ibias are valid, so that the bias, the
-  reference filter and the common-mode loop have settled before the search decides.
-- The light must carry a 1010 pattern at the line rate from the release of rst_n until done
+- rst_n may rise once VDD and ibias are valid. After rst_n and en are both high, the search waits
+  2 clocks in its synchroniser and 14 more (0.7 us) before its first trial, so that the bias, the
+  reference filter and the common-mode loop have settled before it decides.
+- en low powers the lane down: the TIAs' drain loads, the limiter, the replica and the comparator
+  are switched off, the bias cell empties its nodes, dout is held low and doutb high, and the
+  search is held in reset. In the array, en low also opens the lane's copy of the reference in
+  `bias_array`. en high restarts the lane as rst_n does, with the same wait (`doc/array.md`).
+- The light must carry a 1010 pattern at the line rate from the release of rst_n or en until done
   rises. The search then holds its code until the next reset, and the half-LSB cell turns on with
   done to centre the search's truncation error.
 - The calibration is taken at the supply and temperature of the search and holds over the whole
@@ -43,26 +49,38 @@ listed below.
 
 ## Offset search
 
-`offset_search` is the lane's only logic. rst_n passes a two-flop synchroniser. While the
-synchronised reset is low, code is 0 and done low. The search then tries each bit from the MSB
+`offset_search` is the lane's only logic. rst_n and en together reset a two-flop synchroniser on
+the free-running clock. While the synchronised reset is low, code is 0 and done low. Once it
+rises, the search waits 14 clocks (WAKE) for the lane's bias, then tries each bit from the MSB
 down: it sets the trial bit, waits 8 clocks (SETTLE) for the DAC, the TIA and the comparator's
 filter, and on the ninth rising edge keeps the bit where cmp is high, which it is where the
 average photocurrent exceeds the DAC's current. The StrongARM decides on the falling edge, so cmp
-has half a clock to settle before the logic samples it. After the LSB, done rises on the 56th
-rising edge after rst_n.
+has half a clock to settle before the logic samples it. After the LSB, done rises on the 70th
+rising edge after rst_n and en are both high.
+
+The wait counter and the search registers run on a clock gated by the kit's integrated clock gate
+(sky130_fd_sc_hd__dlclkp_1), enabled while the synchronised reset is released and done is low.
+The same gated clock leaves the logic as comp_clk and clocks the comparator, so after calibration
+and while en is low neither the StrongARM nor the search's flops switch (DR23). Only the two
+synchroniser flops and the gate's latch stay on clk, and the lane's clock enters through an AND
+with en, so that a powered-down lane's logic stands still while the array's clock runs.
 
 | Register | Width | Reset | Use |
 |---|---|---|---|
-| reset_sync_n | 2 | 0 | reset synchroniser |
+| reset_sync_n | 2 | 0 | reset synchroniser, on clk |
+| wake | 4 | 0 | clocks waited for the bias |
 | trial | 6 | 100000 | the bit on trial |
 | count | 4 | 0 | clocks since the trial bit was set |
 | code | 6 | 0 | DAC code, output |
 | done | 1 | 0 | search finished, output |
 
-The logic bench runs the search around the lane model in Icarus, twelve times: half an LSB above
-or below DAC steps from code 0 to 63, with path offsets of both signs and a DAC off its binary
-weights. It requires the expected code exactly, done on its clock edge, a clean restart after a
-reset in mid-search, and no unknown output bit from the first clock edge on.
+The logic bench runs the search around the lane model in Icarus, fifteen times: twelve searches
+half an LSB above or below DAC steps from code 0 to 63, with path offsets of both signs and a DAC
+off its binary weights, then en held low for 1.5 us, en falling in the middle of a search, and a
+lane powered down after done and woken. It requires the expected code exactly, the first trial
+no earlier than the 17th edge, done on the 70th, 68 comp_clk edges up to done and none after it,
+none in reset or while en is low, a clean restart after a reset in mid-search, and no unknown
+output bit from the first clock edge on.
 
 The flow takes `offset_search` through the stock OpenROAD flow on sky130_fd_sc_hd
 (`flow/run.sh`, on two cores). The slow corner is ss at -40 C and 1.60 V, where the cells are
