@@ -20,17 +20,7 @@ module array_wake_bench;
   localparam real WAKE_NS = 5000.3;
   localparam real TIMEOUT_NS = 10000.0;
 
-  // 1010 light from time 0, a 1 first, linear edges of EDGE_NS from each bit boundary
-  function automatic real light(real t_ns);
-    int  index;
-    real into, now, last;
-    index = int'($floor(t_ns / UI_NS));
-    into = t_ns - index * UI_NS;
-    now = index % 2 == 0 ? AVERAGE + SWING / 2 : AVERAGE - SWING / 2;
-    last = 2 * AVERAGE - now;
-    if (index > 0 && into < EDGE_NS) return last + (now - last) * into / EDGE_NS;
-    return now;
-  endfunction
+  `include "benches/light.svh"
 
   logic clk = 1'b0;
   always #(PERIOD_NS / 2) clk = ~clk;
@@ -39,7 +29,7 @@ module array_wake_bench;
   initial #(RELEASE_NS) rst_n = 1'b1;
 
   real iph = AVERAGE;
-  always #(DT_NS) iph = light($realtime);
+  always #(DT_NS) iph = light($realtime, AVERAGE, SWING);
 
   real wake_ns [LANES];
   int  finished = 0;

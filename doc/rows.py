@@ -28,6 +28,11 @@ SOURCES = {
     "eye_long": "model",
     "logic": "model and RTL, Icarus",
     "flow": "routed logic",
+    "array_bias": "schematic",
+    "array_wake": "schematic",
+    "array_xtalk": "extracted",
+    "lane_off": "extracted",
+    "array_wake_time": "model and RTL, Icarus",
 }
 FIGURE_SOURCES = {"offset.comp_offset_mv": "extracted"}
 

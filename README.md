@@ -22,7 +22,18 @@ dominates the damping (`doc/tia_sizing.md`).
    |                             ^        ||
    |   [dummy tia]--[rc]---------+        ++--> [rc][rc] ==> [strongarm] --> cmp
    |    100 fF + dac replica                                      |
-   +<-- [dac 6b, 0.25 uA lsb] <-- code[5:0], done <-- [offset_search] <-- clk, rst_n
+   +<-- [dac 6b, 0.25 uA lsb] <-- code[5:0], done <-- [offset_search] <-- clk, rst_n, en
+                                                          comp_clk (gated) --^
+```
+
+The lane is the unit of a 32-lane array, `dhow_array` (`doc/array.md`). The array shares one
+20 uA reference, mirrored by `bias_array` into a copy for each lane, one clock and one reset;
+each lane keeps its own bias cell, DAC, comparator and search, and en[k] powers lane k down.
+
+```
+ ibias 20 uA out --> [bias_array] --20 uA--> ibias of lane 0 ... lane 31
+ clk, rst_n -------> spines, one branch per 8 lanes --> every lane
+ en[k], iph[k] ----> lane k --> dout[k], doutb[k], done[k]
 ```
 
 ## Blocks
@@ -38,18 +49,23 @@ dominates the damping (`doc/tia_sizing.md`).
 | `bias` | `xschem/bias.sch` | the bench's 20 uA straight into a bank of 80 DAC units, which gives vbd; vbp and vbn from copies of that bank, all filtered |
 | `offset_search` | `rtl/offset_search.sv` | the start-up search, run inside ngspice by `d_cosim` and Icarus (`spice/logic.spice`), and taken through the stock OpenROAD flow by `flow/run.sh` |
 | `dhow_lane_model` | `model/dhow_lane_model.sv` | real-number model of the lane around the same `offset_search`, with input noise (`doc/model.md`) |
-| `dhow_lane` | `spice/dhow_lane.spice` | the analog lane, with kit standard cells as clock buffer and output drivers |
+| `dhow_lane` | `spice/dhow_lane.spice` | the analog lane, with kit standard cells as power-down inverter, clock buffer and output gates |
 | `dhow_lane_top` | `spice/dhow_lane_top.spice` | the lane with its logic |
+| `logic`, `logic_pins` | `spice/logic.spice` | the search's kit cells and bridges (`logic_pins`), and one lane's co-simulation around them (`logic`) |
+| `bias_array` | `xschem/bias_array.sch` | the array's 20 uA reference, a pfet diode mirrored with no fold into 32 cascoded copies, each opened by its lane's en |
+| `search_array` | `rtl/search_array.sv` | one `offset_search` a lane, so that a bench of several lanes runs their logic in one Icarus process |
+| `dhow_array` | `spice/dhow_array.spice` | the 32-lane array: `bias_array`, clock and reset spines, 32 lanes and their searches (`doc/array.md`) |
 
 Every crossing between the logic and an analog block passes through a sky130_fd_sc_hd cell. The
 leaf cells are xschem schematics on the kit's device symbols, each with a symbol of its own. The
 core (tia, pa and core) is drawn by `layout/core.tcl` (`doc/layout.md`), and every bench that
 includes it simulates its extraction; la, la_stage, dac, comp and bias are not drawn and carry
 estimated wire loads on their nodes. `make netlist` writes the netlists
-of core, la, dac, comp and bias into `spice/`, with tia, pa and la_stage inside the cells that use
+of core, la, dac, comp, bias and bias_array into `spice/`, with tia, pa and la_stage inside the cells that use
 them. The benches include these files and signoff reads them, so they are committed, and they are
 never edited by hand: `tests/test_netlist.py` fails when they differ from the schematics. The lane
-itself (`dhow_lane`, `dhow_lane_top`) and the logic wrapper stay hand-written SPICE.
+itself (`dhow_lane`, `dhow_lane_top`), the logic wrapper and the array (`dhow_array`) stay
+hand-written SPICE.
 
 The devices keep the kit symbols' junction areas and perimeters, computed from W and nf. nrd and
 nrs are set to the models' own default of 0.14/W on every transistor, because the
@@ -177,7 +193,7 @@ part of this repository. It judges every row of `signoff/dhow_lane.toml` and the
 includes, the drawn core in `signoff/core.toml`, and two crossings in
 `signoff/dhow_lane_crossing.toml`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the pending list, `signoff/pending`, which `make test` prints.
-The list holds only the 32-lane array, which is not built yet.
+The list is empty: every row of the specification and of the project is built and judged.
 
 | Command | What it does |
 |---|---|
@@ -191,9 +207,11 @@ The list holds only the 32-lane array, which is not built yet.
 | `make logic` | the logic bench around the lane model, with its reset test, in Icarus |
 | `make flow` | `offset_search` through the stock OpenROAD flow on sky130_fd_sc_hd, on two cores, into `build/flow/`: worst setup and hold slack at the slow and fast corners, and routing violations |
 | `make plots` | redraws the datasheet's plots in `doc/` from a signoff run's folders (`PLOT_RUN`, by default the last `make test`); needs matplotlib |
-| `make stimulus` | writes `tests/cases/lane_light.spice`, the generated light of the lane bench |
+| `make stimulus` | writes `tests/cases/lane_light.spice`, `xtalk_light.spice` and `xtalk_whole_light.spice`, the generated lights of the lane and crosstalk benches |
 | `make netlist` | writes the leaf netlists in `spice/` from the schematics in `xschem/` with xschem |
 | `make crossings` | the short benches at the four crossings of the ranges, outside `make test` (`doc/crossings.md`) |
+| `make array-op` | the whole `dhow_array` netlist at tt, from the supply ramp through its first microsecond, with every lane's supply and ibias (`doc/array.md`) |
+| `make array-xtalk` | the whole crosstalk case at tt: a victim calibrating and receiving while one neighbour wakes and calibrates and the other receives in antiphase, all three with their logic (`doc/array.md`) |
 | `make gds` | draws the core with `layout/core.tcl` in Magic into `build/layout/core.gds`; `make test` and `make signoff` run it first |
 | `make layout` | `make gds`, then `signoff run signoff/core.toml`: Magic's and KLayout's DRC, LVS by netgen, the extraction and the core's own row (`doc/layout.md`) |
 | `make layout-plot` | redraws `doc/core_layout.png` from the GDS |

@@ -103,7 +103,7 @@ Rows, judged by `signoff run` (SIGNOFF PASS):
 | ss_cold_high_vdd | 107.37 | 550.4 | 42.10 | 65.70 | 64.30 | 1.335 | 0.5191 |
 
 The start-up figure is judged twice, against the 5 us of the specification and against the
-0.7 us before rst_n may rise.
+0.7 us of the search's wake-up wait (before commit 626ba36, the 0.7 us before rst_n might rise).
 
 TIA loops and operating point:
 

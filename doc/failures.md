@@ -29,7 +29,9 @@ first full run still settled in 0.555 us at ss_hot and 0.512 us at ss_cold, beca
 about 8 pF of long unit gates charged by the 20 uA reference. The rule for rst_n is now stated on
 the port: low for at least 0.7 us after VDD and ibias are valid. The lane bench releases rst_n
 exactly there (0.8 us), done still rises at 3.58 us before the switch to PRBS-7 at 3.7 us, and
-the row `startup_before_reset` holds the start-up to 0.7 us.
+the row `startup_before_reset` holds the start-up to 0.7 us. With power-down (commit 626ba36) the
+wait moved into the logic: the search waits 14 clocks (0.7 us) after rst_n or en rises, and the
+lane bench releases rst_n with its supply at 0.1 us.
 
 ## DAC LSB low and spread
 
@@ -282,3 +284,57 @@ sit above the common-mode nfets under the tail, cmr is the pair's gate pad besid
 cms line is on metal4. vmir is 2.9 fF and the margin 49.7 deg at ff_cold (`loop` on the
 extraction, `doc/layout.md`). Not fixed further: the cms line spans the 28 um between r_sp and
 r_sn, which flank the input pair.
+
+## Power-down headers of pfet_01v8 leaked at ff_hot
+
+The first power-down switches were pfet_01v8 at L = 0.15 um. With en low at ff_hot, each TIA's
+switch (32 um) leaked 0.50 uA and each limiter stage's (40 um) 0.43 uA, 3.7 uA for the lane
+against the 1 uA budget. Cause: subthreshold current of short, wide standard-threshold devices at
+1.98 V and 85 C. Fix: the switches are pfet_01v8_hvt of the same size, 0.14 and 0.18 nA each, at
+about 1 mV more drop at tt.
+
+## A held vcmfb drew current through the common-mode amplifier
+
+With vcmfb held at VSS during power-down and the common-mode loads on VDD, 0.6 uA at ff_hot ran
+from VDD through the loads and m_cmp into vcmtail, and from there through m_cmn into the held
+vcmfb. Fix: the loads hang from the replica's switched supply, vdd_rep, so the path opens with
+the replica.
+
+## The comparator leaked most of the off budget
+
+A transient of the powered-down lane at ff_hot drew 0.87 uA, nearly all of it in the
+comparator: its evaluation driver (12 and 6 um at L = 0.15 um) and the self-timed reset and
+latch gates keep VDD across an off device. A DC operating point hid this, because it leaves the
+StrongARM metastable with a crowbar current (3.4 uA at tt). Fix: an hvt header on the whole
+comparator, open while en is low; the lane then draws 9 nA from VDD at ff_hot (`lane_off`).
+The lane_off bench runs en high for the first clocks, so that the comparator decides once before
+its clock stops.
+
+## The bias decayed for a millisecond after en fell
+
+With only the lane's copy in bias_array opened, the bank of 80 DAC-unit diodes emptied its own
+gates through its subthreshold current, and vbp rose as slowly, so the TIA sources kept most of
+their current for hundreds of microseconds. Fix: the bias cell takes en and en_n and pulls
+ibias and vbn to VSS and vbp to VDD while en is low. The woken lane's bias then starts from
+those rails and settles in 0.32 us at tt (`array_wake`).
+
+## One Icarus design per ngspice process
+
+A second d_cosim instance of the search in one deck stopped with "This VVP simulation has
+already run and can not be reused", and two instances of a Verilator shim built by ngspice's
+vlnggen crashed ngspice. Cause: the Icarus shim keeps one vvp design in its process. Fix: the
+logic's kit cells and bridges are their own subcircuit, `logic_pins`, with the event nodes as
+ports, and a bench of several lanes runs one `search_array` (one offset_search a lane) in one
+co-simulation (`spice/dhow_array.spice`, `benches/array_xtalk_whole.sp`).
+
+## bias_array's first sizes
+
+Copies of 34 um2 gave about 3 % of spread at 3 sigma, because pfet_01v8_lvt mismatches more than
+the plan assumed (10.9 mV um in the kit's `models_global.spice`); they are 42/5 um (210 um2),
+0.9 to 1.3 % at tt. A copy switch at L = 0.35 um leaked 0.6 uA at ff_hot while open; at 0.5 um it
+leaks 61 nA. Without a slope on the switch's gate, opening and closing one copy moved the other
+lanes' ibias by 0.6 uA; an RC of about 20 ns on the gate and decoupling on the shared gate
+lines brought it to 0.1 uA. A bare 20 uA source as the reference's sink let the operating point
+run off to megavolts at ss_cold, so the benches draw the reference through a sink that falls off
+below 0.1 V, as a transistor sink does. The array_wake transient uses Gear integration: with the
+trapezoidal rule the woken lane's current rang by 1 % from point to point.

@@ -102,7 +102,8 @@ Nothing is kept between benches or runs.
 | `model_check` | `python3 -m model.check` | a 0.1 uA step at the balance point (10 ps steps) and 2 us of noise alone (20 ps steps, written to `model_noise.txt`), in Icarus; it also runs `benches/ac.sp` itself | `bw_error_pct` (magnitude, before any worst corner is chosen), `noise_error_pct` (magnitude, over 10 MHz to 1 GHz against the transistors' `.noise`) |
 | `offset` | `python3 -m model.offset` | the search on 1010 at 1 and 11 uA without noise (100 ps steps), then dout's threshold on a ramp of 2 uA in 1 us, in Icarus | `offset_after_model_ua`; `offset_after_ua` is the larger of it and `offset_after_dc_ua` |
 | `eye_long` | `python3 -m model.eye_long` | the search and then PRBS-15 (x^15 + x^14 + 1) at 1 uA peak-to-peak about 6 uA, with noise, 20 ps steps, in Verilator | `q` and its levels, `cpu_s_per_bit` |
-| `logic` | `bash benches/logic.sh` | twelve searches on 1010 in one Icarus run, one model instance each, at the model's own default parameters except the path offset and a DAC a few hundredths of an LSB off its binary weights, without noise (100 ps steps) | `failures`, `unknown_outputs` |
+| `logic` | `bash benches/logic.sh` | fifteen searches on 1010 in one Icarus run (twelve across the DAC's range, then en held low, en falling mid-search, and a wake after done), one model instance each, at the model's own default parameters except the path offset and a DAC a few hundredths of an LSB off its binary weights, without noise (100 ps steps) | `failures`, `unknown_outputs` |
+| `array_wake_time` | `bash benches/logic.sh array_wake_bench` | eight lane models sharing clk and rst_n, each calibrated, powered down and woken by en at one of eight phases across a clock period, in Icarus (100 ps steps) | `wake_us`, the longest from en rising to done |
 
 The logic bench checks the offset search, not the analog path, so it needs no block runs and no
 corner. Each case puts the light's average half an LSB above or below a DAC step through the
