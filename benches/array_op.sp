@@ -262,6 +262,8 @@ save @r.xarray.rstrap_vdd28[i] @r.xarray.rw_ibias28[i]
 save @r.xarray.rstrap_vdd29[i] @r.xarray.rw_ibias29[i]
 save @r.xarray.rstrap_vdd30[i] @r.xarray.rw_ibias30[i]
 save @r.xarray.rstrap_vdd31[i] @r.xarray.rw_ibias31[i]
+* keep no history of the event nodes: the logic's digital nodes filled 11 GB within minutes
+esave none
 set xtrtol=7
 option bypass=1 klu
 tran 10p 1u 0 100p

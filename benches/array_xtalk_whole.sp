@@ -57,6 +57,8 @@ acosim_searches [ev_clk_west ev_clk_victim ev_clk_east ev_rst_n_west ev_rst_n_vi
 .control
 save v(dout) v(doutb) v(done_victim) v(done_west) v(done_east) i(vpackage)
 save v(dout_west) v(dout_east) v(en_west)
+* keep no history of the event nodes: the logic's digital nodes filled 11 GB within minutes
+esave none
 set xtrtol=7
 option bypass=1 klu
 tran 10p 8.4u 0 100p

@@ -97,6 +97,17 @@ synchroniser in place of its recovery check.
 | worst hold slack | 0.130 ns (removal at trial[5]'s set pin, fast corner; 0.213 ns of true hold) |
 | routing violations and unrouted nets | 0 |
 
+## The 32-lane array
+
+The lane is the unit of `dhow_array`, 32 lanes with one 20 uA reference drawn out of the array's
+ibias pin, one clock and one reset, and a pin en for each lane (`doc/array.md`, which gives the
+array's ports, rules, benches and records). `bias_array` mirrors the reference with no fold into
+32 cascoded pfet copies of 20 uA, one into each lane's ibias, and opens a lane's copy while its en
+is low. The array's rows are in the table below: the worst lane's ibias error at every corner
+and its spread over mismatch at tt, the other lanes' ibias while one lane wakes and the woken
+lane's settling, a victim lane's errors and eye between neighbours in antiphase, the current of a
+powered-down lane at ff_hot, and the time from en to done.
+
 ## Results
 
 Every row of the lane's configuration at every corner that it is judged at, from the clean-clone
