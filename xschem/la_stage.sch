@@ -213,3 +213,15 @@ C {lab_pin.sym} 250 1600 0 1 {name=l67 lab=outn}
 N 250 1680 250 1700 {}
 C {lab_pin.sym} 250 1700 0 1 {name=l68 lab=VSS}
 T {wire estimates, removed once the extracted netlist replaces them} 0 1760 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=m_decap W=8 L=8 nf=1 nrd='0.14/W' nrs='0.14/W' model=nfet_01v8}
+N 820 -280 820 -300 {}
+C {lab_pin.sym} 820 -300 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 780 -250 0 0 {name=l76 lab=vdd_stage}
+N 820 -250 910 -250 {}
+C {lab_pin.sym} 910 -250 0 1 {name=l77 lab=VSS}
+N 820 -220 820 -200 {}
+C {lab_pin.sym} 820 -200 0 1 {name=l78 lab=VSS}
+T {0.5 pF behind the header: the stage's switching current then comes from here and not through
+the header, whose 0.1 kOhm on tens of fF made a node of a few ps that slowed the lane's transient
+by a fifth} 1000 -270 0 0 0.2 0.2 {}

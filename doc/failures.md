@@ -338,3 +338,13 @@ lines brought it to 0.1 uA. A bare 20 uA source as the reference's sink let the 
 run off to megavolts at ss_cold, so the benches draw the reference through a sink that falls off
 below 0.1 V, as a transistor sink does. The array_wake transient uses Gear integration: with the
 trapezoidal rule the woken lane's current rang by 1 % from point to point.
+
+## The lane's transient a fifth slower behind the power-down headers
+
+With the power-down headers, the lane deck at tt took 588 s alone against 472 s for the lane of
+commit acdcada on the same day. Cause: each limiter stage's header (about 0.1 kOhm) and the few
+tens of fF on the stage's switched supply made a node of a few picoseconds that the limiter's
+switching kept moving, so the time step shrank. Fix: 0.5 pF of MOS capacitance on each stage's
+switched supply; the same deck then took 482 s. The same capacitor behind the comparator's header
+was tried and left out: it held vdd_comp up after en fell, cmp drifted through mid-supply, and
+the logic's input buffer drew 7.8 uA at ff_hot.
