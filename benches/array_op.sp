@@ -13,104 +13,103 @@ xclock clock_source 0 0 VBENCH VBENCH clk sky130_fd_sc_hd__buf_2
 vreset reset_source 0 pwl(0 0 0.1u 0 0.1001u {vdd})
 xreset reset_source 0 0 VBENCH VBENCH rst_n sky130_fd_sc_hd__buf_1
 
-* every lane receives the 1010 training from one waveform, 1 V a uA across 1 Mohm; lane 31 is
-* held powered down, the others run
-.include tests/cases/lane_light.spice
-rlight iph 0 1meg
-glight0 0 iph[0] iph 0 1e-6
+* Every lane sees a steady 1 uA, the low light level, so that only the searches and the supply
+* ramp move: the whole array on transistors needs about 12 GB, and a light that toggles 31 lanes
+* would take hours. Lane 31 is held powered down, the others run.
+ilight0 0 iph[0] pwl(0 0 0.1u 1u)
 cpd0 iph[0] 0 100f
 xenable0 VBENCH 0 0 VBENCH VBENCH en[0] sky130_fd_sc_hd__buf_1
-glight1 0 iph[1] iph 0 1e-6
+ilight1 0 iph[1] pwl(0 0 0.1u 1u)
 cpd1 iph[1] 0 100f
 xenable1 VBENCH 0 0 VBENCH VBENCH en[1] sky130_fd_sc_hd__buf_1
-glight2 0 iph[2] iph 0 1e-6
+ilight2 0 iph[2] pwl(0 0 0.1u 1u)
 cpd2 iph[2] 0 100f
 xenable2 VBENCH 0 0 VBENCH VBENCH en[2] sky130_fd_sc_hd__buf_1
-glight3 0 iph[3] iph 0 1e-6
+ilight3 0 iph[3] pwl(0 0 0.1u 1u)
 cpd3 iph[3] 0 100f
 xenable3 VBENCH 0 0 VBENCH VBENCH en[3] sky130_fd_sc_hd__buf_1
-glight4 0 iph[4] iph 0 1e-6
+ilight4 0 iph[4] pwl(0 0 0.1u 1u)
 cpd4 iph[4] 0 100f
 xenable4 VBENCH 0 0 VBENCH VBENCH en[4] sky130_fd_sc_hd__buf_1
-glight5 0 iph[5] iph 0 1e-6
+ilight5 0 iph[5] pwl(0 0 0.1u 1u)
 cpd5 iph[5] 0 100f
 xenable5 VBENCH 0 0 VBENCH VBENCH en[5] sky130_fd_sc_hd__buf_1
-glight6 0 iph[6] iph 0 1e-6
+ilight6 0 iph[6] pwl(0 0 0.1u 1u)
 cpd6 iph[6] 0 100f
 xenable6 VBENCH 0 0 VBENCH VBENCH en[6] sky130_fd_sc_hd__buf_1
-glight7 0 iph[7] iph 0 1e-6
+ilight7 0 iph[7] pwl(0 0 0.1u 1u)
 cpd7 iph[7] 0 100f
 xenable7 VBENCH 0 0 VBENCH VBENCH en[7] sky130_fd_sc_hd__buf_1
-glight8 0 iph[8] iph 0 1e-6
+ilight8 0 iph[8] pwl(0 0 0.1u 1u)
 cpd8 iph[8] 0 100f
 xenable8 VBENCH 0 0 VBENCH VBENCH en[8] sky130_fd_sc_hd__buf_1
-glight9 0 iph[9] iph 0 1e-6
+ilight9 0 iph[9] pwl(0 0 0.1u 1u)
 cpd9 iph[9] 0 100f
 xenable9 VBENCH 0 0 VBENCH VBENCH en[9] sky130_fd_sc_hd__buf_1
-glight10 0 iph[10] iph 0 1e-6
+ilight10 0 iph[10] pwl(0 0 0.1u 1u)
 cpd10 iph[10] 0 100f
 xenable10 VBENCH 0 0 VBENCH VBENCH en[10] sky130_fd_sc_hd__buf_1
-glight11 0 iph[11] iph 0 1e-6
+ilight11 0 iph[11] pwl(0 0 0.1u 1u)
 cpd11 iph[11] 0 100f
 xenable11 VBENCH 0 0 VBENCH VBENCH en[11] sky130_fd_sc_hd__buf_1
-glight12 0 iph[12] iph 0 1e-6
+ilight12 0 iph[12] pwl(0 0 0.1u 1u)
 cpd12 iph[12] 0 100f
 xenable12 VBENCH 0 0 VBENCH VBENCH en[12] sky130_fd_sc_hd__buf_1
-glight13 0 iph[13] iph 0 1e-6
+ilight13 0 iph[13] pwl(0 0 0.1u 1u)
 cpd13 iph[13] 0 100f
 xenable13 VBENCH 0 0 VBENCH VBENCH en[13] sky130_fd_sc_hd__buf_1
-glight14 0 iph[14] iph 0 1e-6
+ilight14 0 iph[14] pwl(0 0 0.1u 1u)
 cpd14 iph[14] 0 100f
 xenable14 VBENCH 0 0 VBENCH VBENCH en[14] sky130_fd_sc_hd__buf_1
-glight15 0 iph[15] iph 0 1e-6
+ilight15 0 iph[15] pwl(0 0 0.1u 1u)
 cpd15 iph[15] 0 100f
 xenable15 VBENCH 0 0 VBENCH VBENCH en[15] sky130_fd_sc_hd__buf_1
-glight16 0 iph[16] iph 0 1e-6
+ilight16 0 iph[16] pwl(0 0 0.1u 1u)
 cpd16 iph[16] 0 100f
 xenable16 VBENCH 0 0 VBENCH VBENCH en[16] sky130_fd_sc_hd__buf_1
-glight17 0 iph[17] iph 0 1e-6
+ilight17 0 iph[17] pwl(0 0 0.1u 1u)
 cpd17 iph[17] 0 100f
 xenable17 VBENCH 0 0 VBENCH VBENCH en[17] sky130_fd_sc_hd__buf_1
-glight18 0 iph[18] iph 0 1e-6
+ilight18 0 iph[18] pwl(0 0 0.1u 1u)
 cpd18 iph[18] 0 100f
 xenable18 VBENCH 0 0 VBENCH VBENCH en[18] sky130_fd_sc_hd__buf_1
-glight19 0 iph[19] iph 0 1e-6
+ilight19 0 iph[19] pwl(0 0 0.1u 1u)
 cpd19 iph[19] 0 100f
 xenable19 VBENCH 0 0 VBENCH VBENCH en[19] sky130_fd_sc_hd__buf_1
-glight20 0 iph[20] iph 0 1e-6
+ilight20 0 iph[20] pwl(0 0 0.1u 1u)
 cpd20 iph[20] 0 100f
 xenable20 VBENCH 0 0 VBENCH VBENCH en[20] sky130_fd_sc_hd__buf_1
-glight21 0 iph[21] iph 0 1e-6
+ilight21 0 iph[21] pwl(0 0 0.1u 1u)
 cpd21 iph[21] 0 100f
 xenable21 VBENCH 0 0 VBENCH VBENCH en[21] sky130_fd_sc_hd__buf_1
-glight22 0 iph[22] iph 0 1e-6
+ilight22 0 iph[22] pwl(0 0 0.1u 1u)
 cpd22 iph[22] 0 100f
 xenable22 VBENCH 0 0 VBENCH VBENCH en[22] sky130_fd_sc_hd__buf_1
-glight23 0 iph[23] iph 0 1e-6
+ilight23 0 iph[23] pwl(0 0 0.1u 1u)
 cpd23 iph[23] 0 100f
 xenable23 VBENCH 0 0 VBENCH VBENCH en[23] sky130_fd_sc_hd__buf_1
-glight24 0 iph[24] iph 0 1e-6
+ilight24 0 iph[24] pwl(0 0 0.1u 1u)
 cpd24 iph[24] 0 100f
 xenable24 VBENCH 0 0 VBENCH VBENCH en[24] sky130_fd_sc_hd__buf_1
-glight25 0 iph[25] iph 0 1e-6
+ilight25 0 iph[25] pwl(0 0 0.1u 1u)
 cpd25 iph[25] 0 100f
 xenable25 VBENCH 0 0 VBENCH VBENCH en[25] sky130_fd_sc_hd__buf_1
-glight26 0 iph[26] iph 0 1e-6
+ilight26 0 iph[26] pwl(0 0 0.1u 1u)
 cpd26 iph[26] 0 100f
 xenable26 VBENCH 0 0 VBENCH VBENCH en[26] sky130_fd_sc_hd__buf_1
-glight27 0 iph[27] iph 0 1e-6
+ilight27 0 iph[27] pwl(0 0 0.1u 1u)
 cpd27 iph[27] 0 100f
 xenable27 VBENCH 0 0 VBENCH VBENCH en[27] sky130_fd_sc_hd__buf_1
-glight28 0 iph[28] iph 0 1e-6
+ilight28 0 iph[28] pwl(0 0 0.1u 1u)
 cpd28 iph[28] 0 100f
 xenable28 VBENCH 0 0 VBENCH VBENCH en[28] sky130_fd_sc_hd__buf_1
-glight29 0 iph[29] iph 0 1e-6
+ilight29 0 iph[29] pwl(0 0 0.1u 1u)
 cpd29 iph[29] 0 100f
 xenable29 VBENCH 0 0 VBENCH VBENCH en[29] sky130_fd_sc_hd__buf_1
-glight30 0 iph[30] iph 0 1e-6
+ilight30 0 iph[30] pwl(0 0 0.1u 1u)
 cpd30 iph[30] 0 100f
 xenable30 VBENCH 0 0 VBENCH VBENCH en[30] sky130_fd_sc_hd__buf_1
-glight31 0 iph[31] iph 0 1e-6
+ilight31 0 iph[31] pwl(0 0 0.1u 1u)
 cpd31 iph[31] 0 100f
 xenable31 0 0 0 VBENCH VBENCH en[31] sky130_fd_sc_hd__buf_1
 
@@ -262,8 +261,6 @@ save @r.xarray.rstrap_vdd28[i] @r.xarray.rw_ibias28[i]
 save @r.xarray.rstrap_vdd29[i] @r.xarray.rw_ibias29[i]
 save @r.xarray.rstrap_vdd30[i] @r.xarray.rw_ibias30[i]
 save @r.xarray.rstrap_vdd31[i] @r.xarray.rw_ibias31[i]
-* keep no history of the event nodes: the logic's digital nodes filled 11 GB within minutes
-esave none
 set xtrtol=7
 option bypass=1 klu
 tran 10p 1u 0 100p

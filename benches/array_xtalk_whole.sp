@@ -55,22 +55,27 @@ acosim_searches [ev_clk_west ev_clk_victim ev_clk_east ev_rst_n_west ev_rst_n_vi
 + sim_args=["$ROOT/build/rtl/search_array_3.vvp"] delay=300p
 
 .control
-save v(dout) v(doutb) v(done_victim) v(done_west) v(done_east) i(vpackage)
-save v(dout_west) v(dout_east) v(en_west)
-* keep no history of the event nodes: the logic's digital nodes filled 11 GB within minutes
-esave none
+save v(vbench) v(dout) v(doutb) v(done_victim) v(done_west) v(done_east) v(dout_west) v(dout_east)
+save v(en_west) v(code5_victim) v(code4_victim) v(code3_victim) v(code2_victim) v(code1_victim)
+save v(code0_victim) v(cmp_victim)
 set xtrtol=7
 option bypass=1 klu
 tran 10p 8.4u 0 100p
 
-meas tran victim_done find v(done_victim) at=3.7u
-meas tran east_done find v(done_east) at=3.7u
-meas tran west_done_at when v(done_west)={vdd/2} rise=1
+* levels against the supply, as parameters are not known in this section
+let victim_level = v(done_victim)/v(vbench)
+let east_level = v(done_east)/v(vbench)
+let west_level = v(done_west)/v(vbench)
+meas tran victim_done find victim_level at=3.7u
+meas tran east_done find east_level at=3.7u
+meas tran west_done_at when west_level=0.5 rise=1
 let west_wake_us = (west_done_at - 4u)*1e6
 print victim_done east_done west_wake_us
 
 set wr_singlescale
 set wr_vecnames
 wrdata xtalk_whole_out.txt v(dout) v(doutb)
+wrdata xtalk_whole_lanes.txt v(done_victim) v(done_west) v(done_east) v(dout_west) v(dout_east)
+wrdata xtalk_whole_code.txt v(cmp_victim) v(code5_victim) v(code4_victim) v(code3_victim) v(code2_victim) v(code1_victim) v(code0_victim)
 .endc
 .end
