@@ -227,10 +227,11 @@ A review of the lane as built (commit 2e5d9a3, its clean-clone CI run, and decks
 single corners) found every row met at each corner on its own, but a calibration that did not
 survive the lane's own supply and temperature range, and several bias points at the edge of
 triode or in weak inversion. A second reader then worked the plan for the range through by hand
-(DR20 and DR24). DR21 to DR23 concern the 32-lane array, which is not built yet and stands in
-``signoff/pending``. Unless a row names another run, the figures below are from the clean-clone
-run of ``.ci/run`` on commit e6c1282, which ended in ``SIGNOFF PASS`` for the core, the lane and the
-crossings.
+(DR20 and DR24). DR21 to DR23 concern the 32-lane array and were worked through with it
+(``doc/array.md``). Unless a row names another run, the figures of DR14 to DR20 and DR24 are from
+the clean-clone run of ``.ci/run`` on commit e6c1282, which ended in ``SIGNOFF PASS`` for the core,
+the lane and the crossings, and those of DR21 to DR23 from the clean-clone run of commit 14b34ca, which ended in ``SIGNOFF PASS``
+for the core, the lane with the array's rows, and the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +320,42 @@ crossings.
        the vbp diode, whose drift moves no threshold.
      - Rows ``threshold_drift`` and ``headroom``. The copy keeps 76 mV above its Vdsat at
        ss_cold in the headroom bench's log.
+   * - DR21
+     - With the array's ibias sunk, bias_array would fold it through an nfet copy into the pfet
+       diode of its copies. That copy's drain moves with the whole 0.36 V supply range, about
+       0.09 uA at code 24, and a drift bench fed from an ideal source would not count it.
+     - Offset over the range, in the array
+     - The array's reference is a pfet diode (the bench draws 20 uA out of ibias), mirrored with no
+       fold into 32 cascoded pfet copies; each copy is its own instance and feeds one lane's
+       bank of DAC-unit diodes. The drift bench takes the lane's ibias from copy 31 of
+       ``bias_array`` over the longest route.
+     - Row ``threshold_drift`` through ``bias_array``: 0.014 to 0.024 uA, the largest at ff_hot
+       (0.012 to 0.023 uA with the ideal source). Rows ``array_bias_error`` (0.06 to 0.33 %, at
+       most 2 %) and ``array_bias_spread`` (0.94 to 1.31 % in five samples at tt, at most 2 %).
+   * - DR22
+     - A victim lane with its logic, two whole neighbours, 29 bias cells and bias_array come to
+       about 3370 devices over 4.4 us, 17 to 93 CPU minutes, which cannot finish within
+       signoff's 30-minute stop in CI.
+     - CI time
+     - In CI the victim runs at the code that the search finds at 6 uA (a DC search in the deck,
+       as in the drift bench), so that the record is 0.75 us, between two neighbours on
+       transistors with the complement of its light; the other 29 copies each feed one diode.
+       The whole case is ``make array-xtalk``, with its record in ``doc/array.md``.
+     - Rows ``array_xtalk_bits``, ``_errors`` and ``_eye`` at tt and ss_hot: 254 bits, 0 errors,
+       0.972 and 0.936 UI. The other three corners (0 errors, 0.947 UI at worst) and the
+       whole case of ``make array-xtalk`` are recorded in ``doc/array.md``; the whole case has
+       not passed (see there).
+   * - DR23
+     - After done, every lane's comparator and search flops kept clocking on the same edge,
+       about 1 pC a lane and 8 pC on each eight-lane bond wire.
+     - Supply noise in the array
+     - A kit clock gate (sky130_fd_sc_hd__dlclkp_1) in ``offset_search``, enabled only while the
+       search runs, clocks the search's flops and, as ``comp_clk``, the comparator. The lane's
+       clock enters through an AND with en.
+     - The logic bench counts 68 comp_clk edges up to done and none after it, and none while en
+       is low. Row ``power`` at tt: 3.83 mW (3.91 mW in the run of e6c1282, with the clock running
+       and before the power-down switches). ``make array-xtalk`` wakes a whole neighbour during
+       the victim's PRBS.
    * - DR24
      - pfet_01v8_lvt starts at L = 0.35 um, and at the same W/L it would slow each limiter stage
        three to four times.

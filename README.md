@@ -88,11 +88,11 @@ symbols' 0.29/W would about double the source and drain resistance and move the 
 
 All figures below come from one run of `.ci/run` (`make test`: `make gds`, then `signoff run` on
 `signoff/core.toml`, `signoff/dhow_lane.toml` and `signoff/dhow_lane_crossing.toml`) on a clean
-clone of commit e6c1282 with an empty HOME and a copy of `shared/` beside it, at the five sign-off
+clone of commit 14b34ca with an empty HOME and a copy of `shared/` beside it, at the five sign-off
 corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
 -40 C) and ff_hot (1.98 V, 85 C), with passives following the process. The run ended in
-`SIGNOFF PASS` for the core, the lane and the crossings, with the four planted faults caught,
-and exit 0, after 14 min 31 s on 8 cores (`doc/ci_time.md`). The worst corner is given. The
+`SIGNOFF PASS` for the core, the lane with the array's rows and the crossings, with the five
+planted faults caught, and exit 0, after 32 min 10 s on 8 cores with another simulation on the machine (`doc/ci_time.md`). The worst corner is given. The
 datasheet gives every row at every corner, with its curves.
 
 Source: **extracted** means that the bench simulates the extraction of the drawn core
@@ -106,51 +106,59 @@ runs on the extracted core.
 |---|---|---|---|---|
 | Differential transimpedance | at least 70 dBOhm | 103.4 dBOhm | ff_hot | extracted |
 | -3 dB bandwidth | at least 300 MHz | 425 MHz | ss_hot | extracted |
-| Input noise, 1 kHz to 1 GHz | at most 90 nA (stretch 60) | 48.2 nA | ff_hot | extracted |
-| TIA loop phase margin, lesser of main and dummy | at least 60 deg | 65.7 deg | ss_cold | extracted |
-| Main TIA loop margin on the core alone (`signoff/core.toml`) | at least 60 deg | 65.8 deg | ss_cold | extracted |
+| Input noise, 1 kHz to 1 GHz | at most 90 nA (stretch 60) | 48.3 nA | ff_hot | extracted |
+| TIA loop phase margin, lesser of main and dummy | at least 60 deg | 65.6 deg | ss_cold | extracted |
+| Main TIA loop margin on the core alone (`signoff/core.toml`) | at least 60 deg | 65.7 deg | ss_cold | extracted |
 | Core DRC (Magic and KLayout), LVS | zero errors, match | zero errors, match | | drawn core |
 | Lane: PRBS-7 bits compared after calibration | at least 254 | 254 | every corner | extracted |
 | Lane: bit errors | 0 | 0 | every corner | extracted |
-| Lane: horizontal eye | at least 0.6 UI | 0.937 UI (0.970 at tt) | ss_hot | extracted |
-| Power while receiving | at most 10 mW at tt | 3.91 mW | tt | extracted |
-| Offset after calibration, 30 samples a corner, the larger of the dc search and the model | at most 0.6 uA | 0.283 uA (model) | ss_cold | model and extracted |
-| Threshold drift at the held code to the other supply and temperature ends | at most 0.15 uA | 0.023 uA | ss_cold | extracted |
+| Lane: horizontal eye | at least 0.6 UI | 0.947 UI (0.966 at tt) | ss_cold | extracted |
+| Power while receiving | at most 10 mW at tt | 3.83 mW | tt | extracted |
+| Offset after calibration, 30 samples a corner, the larger of the dc search and the model | at most 0.6 uA | 0.233 uA | ss_cold | model and extracted |
+| Threshold drift at the held code to the other supply and temperature ends, ibias through `bias_array` | at most 0.15 uA | 0.024 uA | ff_hot | extracted |
 | Headroom, smallest Vds - Vdsat of the devices meant to be saturated, at 1 and 11 uA | at least 50 mV | 67 mV (common-mode tail) | ss_cold | extracted |
-| Model bandwidth against the transistors', error | at most 10 % | 1.89 % | ff_cold | model and extracted |
+| Model bandwidth against the transistors', error | at most 10 % | 1.97 % | ff_cold | model and extracted |
 | Model input noise against the transistors' `.noise`, 10 MHz to 1 GHz, error | at most 10 % | 0.53 % | ss_hot | model and extracted |
 | Q at 1 uA peak-to-peak, PRBS-15 (stretch) | at least 7 | 9.49 (12.9 at ss_cold) | ff_hot | model |
 | Start-up after a supply ramp | at most 5 us | 0.485 us | ss_cold | extracted |
-| PA output common mode against the limiter's switching point | at most 50 mV | 7.3 mV | ff_hot | extracted |
-| PA common-mode loop phase margin | at least 45 deg | 49.7 deg | ff_cold | extracted |
-| PA common-mode loop margin at ff, -40 C, 1.98 V, high R and C | at least 45 deg | 50.9 deg | that crossing | extracted |
+| PA output common mode against the limiter's switching point | at most 50 mV | 6.7 mV | ff_hot | extracted |
+| PA common-mode loop phase margin | at least 45 deg | 49.3 deg | ff_cold | extracted |
+| PA common-mode loop margin at ff, -40 C, 1.98 V, high R and C | at least 45 deg | 50.4 deg | that crossing | extracted |
 | Comparator settling at that crossing and at ss, -40 C, 1.98 V, high R and C | at most 375 ns | 324 ns | both | schematic |
-| TIA damping at tt, main and dummy | 0.65 to 0.85 | 0.701 and 0.716 | tt | extracted |
+| Start-up settled within the search's wake-up wait | at most 0.7 us | 0.485 us | ss_cold | extracted |
+| TIA damping at tt, main and dummy | 0.65 to 0.85 | 0.699 and 0.715 | tt | extracted |
 | Comparator filter settled before the search samples | at most 375 ns | 324 ns | ss_hot, ss_cold | schematic |
-| Comparator offset sigma in the lane, 30 samples at tt | at most 2 mV | 1.46 mV | tt | extracted |
+| Comparator offset sigma in the lane, 30 samples at tt | at most 2 mV | 1.50 mV | tt | extracted |
 | DAC bit currents against their binary weights | at most 0.5 LSB | 0.0019 LSB | ss_cold | schematic |
-| Supply current, main and dummy TIA, at tt | at most 0.7 mA each | 0.528 mA | tt | schematic |
+| Supply current, main and dummy TIA, at tt | at most 0.7 mA each | 0.527 mA | tt | schematic |
 | Supply current, post amplifier, at tt | at most 0.5 mA | 0.346 mA | tt | schematic |
-| Supply current, limiter, at tt | at most 0.8 mA | 0.670 mA | tt | schematic |
+| Supply current, limiter, at tt | at most 0.8 mA | 0.645 mA | tt | schematic |
 | done high at the switch to PRBS-7 | 1 | 1 | every corner | extracted |
-| Logic bench: failed checks in twelve searches around the model | 0 | 0 | | model and RTL, Icarus |
+| Logic bench: failed checks in fifteen searches around the model | 0 | 0 | | model and RTL, Icarus |
 | Reset test: output bits unknown from the first clock edge on | 0 | 0 | | model and RTL, Icarus |
-| Flow: worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 9.97 ns (the 10 ns bound on rst_n; 21.5 ns from cmp) | ss_n40C_1v60 | routed logic |
-| Flow: worst hold slack, same corners | at least 0 ns | 0.130 ns (removal) | ff_n40C_1v95 | routed logic |
+| Flow: worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 9.61 ns (the 10 ns bound on en) | ss_n40C_1v60 | routed logic |
+| Flow: worst hold slack, same corners | at least 0 ns | 0.201 ns | ff_n40C_1v95 | routed logic |
 | Flow: routing violations and unrouted nets | 0 | 0 | | routed logic |
-| Planted faults: the common-mode mirror's diode on the output side, outp beside the TIA's input, DAC bits 1 and 0 exchanged, the search never trying the LSB | caught | all four caught, by `la_cm`, `tia_damping`, `dac_weight_error` and `logic_bench` | | drawn core, schematic, logic |
+| Array: worst lane's ibias from `bias_array` against 20 uA | at most 2 % | 0.33 % | ff_hot | schematic |
+| Array: lane-to-lane ibias spread, 3 sigma, five samples at tt | at most 2 % | 1.31 % | tt | schematic |
+| Array: other lanes' ibias while one lane wakes and sleeps | at most 0.2 uA | 0.106 uA | ff_hot | schematic |
+| Array: woken lane's bias settled | at most 0.7 us | 0.354 us | ss_cold | schematic |
+| Array: victim between neighbours in antiphase, bits, errors, eye (tt and ss_hot) | 254, 0, at least 0.6 UI | 254, 0, 0.936 UI | ss_hot | extracted |
+| Array: powered-down lane's current from VDD | at most 1 uA at ff_hot | 0.012 uA | ff_hot | extracted |
+| Array: en to done of a woken lane | at most 4 us | 3.50 us | | model and RTL, Icarus |
+| Planted faults: the common-mode mirror's diode on the output side, outp beside the TIA's input, DAC bits 1 and 0 exchanged, the search never trying the LSB, one copy's cascode gate on the mirror line in `bias_array` | caught | all five caught, by `la_cm`, `tia_damping`, `dac_weight_error`, `logic_bench` and `array_bias_error` | | drawn core, schematic, logic |
 
 The offset bench runs, in one ngspice process a mismatch sample, the search at dc on the
 transistors (deciding on the first limiter stage, then the threshold left at dout with the
 half-LSB cell on), a clocked bisection of the lane's own comparator, the DAC's bit currents and
 the path's thresholds, and then the model's search on a 1010 light with those figures. The row
-judges the larger of the two offsets: 0.169 uA (dc search, tt) and 0.283 uA (model, ss_cold) at
-worst. Before trim the offset reaches 1.00 uA (ff_cold).
+judges the larger of the two offsets: 0.171 uA (dc search, ff_cold) and 0.233 uA (model, ss_cold)
+at worst. Before trim the offset reaches 0.96 uA (ff_cold).
 
-The calibration now holds over the range: with the code held, the threshold moves by at most
-0.023 uA when the lane goes to the other supply end, the other temperature end or both, so the
-worst residual and the drift together stay under 0.31 uA of the 0.6 uA allowed. The datasheet
-gives both per corner.
+The calibration holds over the range: with the code held and ibias taken from `bias_array`, the
+threshold moves by at most 0.024 uA when the lane goes to the other supply end, the other
+temperature end or both, so the worst residual and the drift together stay under 0.26 uA of the
+0.6 uA allowed. The datasheet gives both per corner.
 
 Per corner, from the same run (transistor figures from the extracted core, Q on the model). The
 model's noise is compared over 10 MHz to 1 GHz, the band it is fitted on, against the same band
@@ -158,18 +166,18 @@ of the transistors' `.noise` (`doc/model.md`):
 
 | Corner | Transimpedance | Bandwidth | Model bandwidth | Noise, 1 kHz to 1 GHz | Noise, 10 MHz to 1 GHz | Model, 10 MHz to 1 GHz | TIA PM | Damping, main | CM PM | Eye | Power | Code | Drift | Headroom | Q |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 104.9 dBOhm | 467 MHz | 460 MHz | 41.9 nA | 41.1 nA | 41.1 nA | 68.4 deg | 0.701 | 63.7 deg | 0.970 UI | 3.91 mW | 23 | 0.012 uA | 102 mV | 11.2 |
-| ss_hot | 104.7 dBOhm | 425 MHz | 422 MHz | 41.6 nA | 40.9 nA | 41.1 nA | 67.0 deg | 0.667 | 77.5 deg | 0.937 UI | 2.88 mW | 24 | 0.022 uA | 117 mV | 11.4 |
-| ss_cold | 106.3 dBOhm | 467 MHz | 462 MHz | 36.8 nA | 36.1 nA | 36.0 nA | 65.7 deg | 0.660 | 65.2 deg | 0.963 UI | 2.62 mW | 24 | 0.023 uA | 67 mV | 12.9 |
-| ff_cold | 104.8 dBOhm | 530 MHz | 520 MHz | 42.5 nA | 41.5 nA | 41.3 nA | 69.1 deg | 0.719 | 49.7 deg | 0.971 UI | 5.36 mW | 23 | 0.019 uA | 78 mV | 10.6 |
-| ff_hot | 103.4 dBOhm | 494 MHz | 488 MHz | 48.2 nA | 47.3 nA | 47.6 nA | 70.0 deg | 0.720 | 62.5 deg | 0.974 UI | 5.55 mW | 23 | 0.015 uA | 85 mV | 9.49 |
+| tt | 104.9 dBOhm | 467 MHz | 460 MHz | 41.9 nA | 41.1 nA | 41.1 nA | 68.3 deg | 0.699 | 63.4 deg | 0.966 UI | 3.83 mW | 23 | 0.014 uA | 102 mV | 11.2 |
+| ss_hot | 104.7 dBOhm | 425 MHz | 422 MHz | 41.6 nA | 40.9 nA | 41.1 nA | 66.9 deg | 0.665 | 77.3 deg | 0.958 UI | 2.83 mW | 23 | 0.018 uA | 116 mV | 11.4 |
+| ss_cold | 106.3 dBOhm | 467 MHz | 463 MHz | 36.8 nA | 36.1 nA | 36.0 nA | 65.6 deg | 0.659 | 64.8 deg | 0.947 UI | 2.57 mW | 24 | 0.022 uA | 67 mV | 12.9 |
+| ff_cold | 104.8 dBOhm | 532 MHz | 521 MHz | 42.5 nA | 41.6 nA | 41.4 nA | 69.0 deg | 0.717 | 49.3 deg | 0.974 UI | 5.12 mW | 23 | 0.017 uA | 77 mV | 10.6 |
+| ff_hot | 103.4 dBOhm | 495 MHz | 489 MHz | 48.3 nA | 47.3 nA | 47.6 nA | 69.8 deg | 0.718 | 62.1 deg | 0.968 UI | 5.35 mW | 23 | 0.024 uA | 83 mV | 9.49 |
 
 The transistors' noise from 1 kHz is the `noise` bench's; the band figures are both from the
 model check's own block runs, which build the lane from its blocks with an ammeter at the DAC.
 
-The model simulates PRBS-15 in 0.09 ms of CPU a bit in Verilator (its build takes about 20 s
-more); the transistor lane took 377 s on average for its 4.45 us, 0.17 s a bit time, in the same
-run: about 1900 times more.
+The model simulates PRBS-15 in 0.10 ms of CPU a bit in Verilator (its build takes about 20 s
+more); the transistor lane took 692 s on average for its 4.45 us, 0.31 s a bit time, in the same
+run: about 3000 times more.
 
 On the schematic with estimated wire loads (the run on commit 19a8c68, before the core was drawn)
 the bandwidth was 554 MHz at tt and 509 MHz at ss_hot, the noise 48.0 nA at tt, and the
@@ -193,7 +201,9 @@ part of this repository. It judges every row of `signoff/dhow_lane.toml` and the
 includes, the drawn core in `signoff/core.toml`, and two crossings in
 `signoff/dhow_lane_crossing.toml`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the pending list, `signoff/pending`, which `make test` prints.
-The list is empty: every row of the specification and of the project is built and judged.
+The list holds no row of the specification: every row is built and met. It holds the two
+whole-array cases of `doc/array.md` that have not passed, the whole crosstalk case and the whole
+array's run, which are make targets outside CI.
 
 | Command | What it does |
 |---|---|

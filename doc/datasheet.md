@@ -86,15 +86,17 @@ The flow takes `offset_search` through the stock OpenROAD flow on sky130_fd_sc_h
 (`flow/run.sh`, on two cores). The slow corner is ss at -40 C and 1.60 V, where the cells are
 slower than at 100 C, and the fast one ff at -40 C and 1.95 V, where hold and removal slack are
 least. Timing carries a 5 % derate. cmp arrives 0.5 to 2 ns after the falling clock edge, the
-outputs leave half a period to the DAC's switches, and rst_n keeps a bound of 10 ns into the
-synchroniser in place of its recovery check.
+outputs leave half a period to the DAC's switches, and rst_n and en keep a bound of 10 ns into the
+synchroniser in place of its recovery check. cmp is timed from a clock generated on the comp_clk
+port, so the clock gate and tree in front of the comparator count.
 
 | Figure (the run under Results) | Value |
 |---|---|
-| cells after synthesis | 65, 860 um2 |
-| placed, with buffers and taps | 1026 um2 in a 49 by 49 um core, 43 % used |
-| worst setup slack | 9.97 ns (the bound on rst_n; 21.5 ns from cmp at the slow corner) |
-| worst hold slack | 0.130 ns (removal at trial[5]'s set pin, fast corner; 0.213 ns of true hold) |
+| cells after synthesis | 85, 1030 um2, with the kit's clock gate kept as sky130_fd_sc_hd__dlclkp_1 |
+| placed, with buffers, hold delays and taps | 1438 um2 in a 49 by 49 um core, 60 % used |
+| worst setup slack | 9.61 ns (the 10 ns bound on en at the slow corner; 20.6 ns from cmp, timed from comp_clk) |
+| worst hold slack | 0.201 ns (removal at code[3]'s reset pin, fast corner) |
+| clock-gate enable checks | setup 47.7 and 49.2 ns, hold met, at the slow and fast corners |
 | routing violations and unrouted nets | 0 |
 
 ## The 32-lane array
@@ -110,9 +112,9 @@ powered-down lane at ff_hot, and the time from en to done.
 
 ## Results
 
-Every row of the lane's configuration at every corner that it is judged at, from the clean-clone
-run of `.ci/run` on commit e6c1282, which ended in `SIGNOFF PASS` for the core, the lane and the
-crossings with every row met. The tables are written by `doc/rows.py` from that run's `values.csv`.
+Every row of the lane's configuration, the array's included, at every corner that it is judged at,
+from the clean-clone run of `.ci/run` on commit 14b34ca, which ended in `SIGNOFF PASS` for the
+core, the lane and the crossings with every row met. The tables are written by `doc/rows.py` from that run's `values.csv`.
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
 -40 C) and ff_hot (1.98 V, 85 C), with passives following the process. A mismatch row gives its
 worst sample, or the statistic that it names.
@@ -127,79 +129,89 @@ same run and corner from block runs on the extracted core; **routed logic** mean
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Differential transimpedance, photodiode input to post-amplifier output, midband (`transimpedance`) | at least 70 dBohm | 104.9 | 104.7 | 106.3 | 104.8 | 103.4 | extracted |
-| -3 dB bandwidth of that transimpedance (`bandwidth`) | at least 300 MHz | 466.6 | 425.2 | 467.2 | 530.5 | 494.4 | extracted |
-| Input-referred noise: .noise output noise, 1 kHz to 1 GHz, over midband transimpedance (`input_noise`) | at most 90 nA rms | 41.86 | 41.61 | 36.81 | 42.49 | 48.23 | extracted |
-| TIA feedback-loop phase margin (`tia_phase_margin`) | at least 60 deg | 68.35 | 66.99 | 65.65 | 69.11 | 69.97 | extracted |
+| -3 dB bandwidth of that transimpedance (`bandwidth`) | at least 300 MHz | 466.9 | 425.3 | 467.5 | 531.6 | 495.2 | extracted |
+| Input-referred noise: .noise output noise, 1 kHz to 1 GHz, over midband transimpedance (`input_noise`) | at most 90 nA rms | 41.87 | 41.62 | 36.82 | 42.53 | 48.26 | extracted |
+| TIA feedback-loop phase margin (`tia_phase_margin`) | at least 60 deg | 68.26 | 66.89 | 65.56 | 68.96 | 69.83 | extracted |
 | PRBS-7 bits compared after calibration, whole lane on transistors (`lane_bits`) | at least 254 bits | 254 | 254 | 254 | 254 | 254 | extracted |
 | Bit errors in those bits (`lane_errors`) | at most 0 errors | 0 | 0 | 0 | 0 | 0 | extracted |
-| Horizontal eye opening at the lane output (`lane_eye`) | at least 0.6 UI | 0.9702 | 0.937 | 0.963 | 0.9708 | 0.974 | extracted |
-| Input offset after calibration, every mismatch sample (model with DAC steps and path offsets from transistors) (`offset_after_cal`) | at most 0.6 uA, every one of 30 samples | 0.1692 | 0.1523 | 0.283 | 0.1906 | 0.197 | model and extracted |
-| Lane power while receiving data (`power`) | at most 10 mW | 3.908 |  |  |  |  | extracted |
-| Lane model's -3 dB bandwidth against the transistors', error (`model_bandwidth`) | at most 10 % | 1.38 | 0.7024 | 1.02 | 1.891 | 1.298 | model and extracted |
+| Horizontal eye opening at the lane output (`lane_eye`) | at least 0.6 UI | 0.9658 | 0.9579 | 0.9466 | 0.9736 | 0.9676 | extracted |
+| Input offset after calibration, every mismatch sample (model with DAC steps and path offsets from transistors) (`offset_after_cal`) | at most 0.6 uA, every one of 30 samples | 0.2128 | 0.197 | 0.2334 | 0.188 | 0.1622 | model and extracted |
+| Lane power while receiving data (`power`) | at most 10 mW | 3.829 |  |  |  |  | extracted |
+| Lane model's -3 dB bandwidth against the transistors', error (`model_bandwidth`) | at most 10 % | 1.409 | 0.6681 | 1.012 | 1.972 | 1.348 | model and extracted |
 | Main function at typical alone: PRBS-7 bits compared after calibration (`lane_typ_bits`) | at least 254 bits | 254 |  |  |  |  | extracted |
 | Main function at typical alone: bit errors (`lane_typ_errors`) | at most 0 errors | 0 |  |  |  |  | extracted |
-| Main function at typical alone: horizontal eye (`lane_typ_eye`) | at least 0.6 UI | 0.9702 |  |  |  |  | extracted |
-| Start-up of the self-biased blocks from a supply ramp: time to settle at the operating point (`startup`) | at most 5 us | 0.4111 | 0.4737 | 0.4849 | 0.3479 | 0.395 | extracted |
+| Main function at typical alone: horizontal eye (`lane_typ_eye`) | at least 0.6 UI | 0.9658 |  |  |  |  | extracted |
+| Start-up of the self-biased blocks from a supply ramp: time to settle at the operating point (`startup`) | at most 5 us | 0.4112 | 0.4738 | 0.4852 | 0.3479 | 0.3951 | extracted |
 | Offset-search logic: failed checks of its self-checking bench around the lane model (`logic_bench`) | at most 0 failures | 0 |  |  |  |  | model and RTL, Icarus |
 | Offset-search logic: unknown output bits after reset, in Icarus (`logic_reset`) | at most 0 bits | 0 |  |  |  |  | model and RTL, Icarus |
-| Offset-search logic through the stock OpenROAD flow on sky130_fd_sc_hd: worst setup slack at the slow and fast Liberty corners, 5% derate (`flow_setup_slack`) | at least 0 ns | 9.97 |  |  |  |  | routed logic |
-| Same flow: worst hold slack at the slow and fast Liberty corners, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.1299 |  |  |  |  | routed logic |
+| Offset-search logic through the stock OpenROAD flow on sky130_fd_sc_hd: worst setup slack at the slow and fast Liberty corners, 5% derate (`flow_setup_slack`) | at least 0 ns | 9.606 |  |  |  |  | routed logic |
+| Same flow: worst hold slack at the slow and fast Liberty corners, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.2009 |  |  |  |  | routed logic |
 | Same flow: routing and DRC violations of the routed block (`flow_violations`) | at most 0 violations | 0 |  |  |  |  | routed logic |
-| Input-referred noise, stretch (`input_noise_stretch`) | at most 60 nA rms (stretch) | 41.86 | 41.61 | 36.81 | 42.49 | 48.23 | extracted |
-| Q factor at 1 uA peak-to-peak, PRBS-15 on the lane model (`q_at_1uapp`) | at least 7 (stretch) | 11.19 | 11.43 | 12.86 | 10.58 | 9.485 | model |
-| PA output common mode against the replica limiter inverter's switching point, magnitude (`la_cm`) | at most 50 mV | 1.156 | 0.6633 | 5.138 | 1.574 | 7.277 | extracted |
-| Phase margin of the PA common-mode loop (`pm_cm`) | at least 45 deg | 63.75 | 77.52 | 65.18 | 49.74 | 62.46 | extracted |
-| Damping of the main TIA loop, from its closed-loop transimpedance: \|H(0)\| / (2 \|H\|) where the phase has turned by 90 deg (`tia_damping`) | 0.65 to 0.85 | 0.7007 |  |  |  |  | extracted |
-| Damping of the dummy TIA loop, same measure (`tia_damping_dummy`) | 0.65 to 0.85 | 0.7161 |  |  |  |  | extracted |
+| Input-referred noise, stretch (`input_noise_stretch`) | at most 60 nA rms (stretch) | 41.87 | 41.62 | 36.82 | 42.53 | 48.26 | extracted |
+| Q factor at 1 uA peak-to-peak, PRBS-15 on the lane model (`q_at_1uapp`) | at least 7 (stretch) | 11.19 | 11.42 | 12.85 | 10.58 | 9.485 | model |
+| Crosstalk in the array: PRBS-7 bits compared on a victim lane at the code that the search finds at 6 uA, between two neighbours receiving the complement, on bias_array and the rails of one eight-lane bond wire (`array_xtalk_bits`) | at least 254 bits | 254 | 254 |  |  |  | extracted |
+| Crosstalk in the array: bit errors of the victim in those bits (`array_xtalk_errors`) | at most 0 errors | 0 | 0 |  |  |  | extracted |
+| Crosstalk in the array: horizontal eye of the victim (`array_xtalk_eye`) | at least 0.6 UI | 0.9718 | 0.9359 |  |  |  | extracted |
+| Move of dout's threshold at the code that the search finds at the corner's own supply and temperature, held while the lane moves to the other supply end, the other temperature end and both, largest magnitude. With the worst residual after calibration it must stay within the specification's 0.6 uA of input offset (`threshold_drift`) | at most 0.15 uA | 0.01392 | 0.01782 | 0.02173 | 0.01684 | 0.02369 | extracted |
+| PA output common mode against the replica limiter inverter's switching point, magnitude (`la_cm`) | at most 50 mV | 0.9485 | 0.5227 | 5.177 | 1.217 | 6.737 | extracted |
+| Phase margin of the PA common-mode loop (`pm_cm`) | at least 45 deg | 63.38 | 77.27 | 64.8 | 49.3 | 62.05 | extracted |
+| Damping of the main TIA loop, from its closed-loop transimpedance: \|H(0)\| / (2 \|H\|) where the phase has turned by 90 deg (`tia_damping`) | 0.65 to 0.85 | 0.6993 |  |  |  |  | extracted |
+| Damping of the dummy TIA loop, same measure (`tia_damping_dummy`) | 0.65 to 0.85 | 0.7147 |  |  |  |  | extracted |
 | Comparator filter settled within 4 mV of its final value from the rails, by the deciding edge, before the search samples (`comp_settle`) | at most 375 ns | 274 | 324 | 324 | 224 | 224 | schematic |
-| Start-up settles before rst_n may be released, 0.7 us after VDD and ibias are valid (`startup_before_reset`) | at most 0.7 us | 0.4111 | 0.4737 | 0.4849 | 0.3479 | 0.395 | extracted |
+| Start-up settles before the search's first trial, within its wake-up wait of 14 clocks (0.7 us) after VDD and ibias are valid and rst_n is released (`startup_before_reset`) | at most 0.7 us | 0.4112 | 0.4738 | 0.4852 | 0.3479 | 0.3951 | extracted |
 | done is high when the light switches from 1010 to PRBS-7 (`lane_done`) | at least 1 | 1 | 1 | 1 | 1 | 1 | extracted |
-| StrongARM comparator input offset in the lane, from a clocked bisection through the first limiter stage, sigma over fixed-seed mismatch samples (`comp_offset_sigma`) | at most 2 mV, sigma of 30 samples | 1.463 |  |  |  |  | extracted |
-| Main TIA supply current on a 1010 light at code 24, 200 ns transient average (`current_tia_main`) | at most 0.7 mA | 0.528 |  |  |  |  | schematic |
-| Dummy TIA supply current, same bench (`current_tia_dummy`) | at most 0.7 mA | 0.5282 |  |  |  |  | schematic |
-| Post amplifier supply current with its common-mode loop and replica inverter, same bench (`current_pa`) | at most 0.5 mA | 0.3461 |  |  |  |  | schematic |
-| Limiter supply current, three stages, same bench (`current_la`) | at most 0.8 mA | 0.67 |  |  |  |  | schematic |
-| Move of dout's threshold at the code that the search finds at the corner's own supply and temperature, held while the lane moves to the other supply end, the other temperature end and both, largest magnitude. With the worst residual after calibration it must stay within the specification's 0.6 uA of input offset (`threshold_drift`) | at most 0.15 uA | 0.01246 | 0.02221 | 0.02319 | 0.01881 | 0.01538 | extracted |
-| Smallest Vds - Vdsat over the devices meant to be saturated (TIA input and source devices, PA tail and trim, common-mode amplifier, bias copies, the DAC's units that are on), at 1 and 11 uA of light with the code that the search finds at 6 uA (`headroom`) | at least 50 mV | 102.3 | 116.5 | 67.26 | 78.35 | 85.1 | extracted |
-| Lane model's input noise against the transistors' .noise at the same corner, both from 10 MHz to 1 GHz: the band of the model's post-amplifier noise record over its transimpedance against the band of the .noise output density over the midband transimpedance, error magnitude (`model_noise`) | at most 10 % | 0.1993 | 0.5327 | 0.3476 | 0.468 | 0.5052 | model and extracted |
+| StrongARM comparator input offset in the lane, from a clocked bisection through the first limiter stage, sigma over fixed-seed mismatch samples (`comp_offset_sigma`) | at most 2 mV, sigma of 30 samples | 1.497 |  |  |  |  | extracted |
+| Main TIA supply current on a 1010 light at code 24, 200 ns transient average (`current_tia_main`) | at most 0.7 mA | 0.5269 |  |  |  |  | schematic |
+| Dummy TIA supply current, same bench (`current_tia_dummy`) | at most 0.7 mA | 0.5271 |  |  |  |  | schematic |
+| Post amplifier supply current with its common-mode loop and replica inverter, same bench (`current_pa`) | at most 0.5 mA | 0.3463 |  |  |  |  | schematic |
+| Limiter supply current, three stages, same bench (`current_la`) | at most 0.8 mA | 0.645 |  |  |  |  | schematic |
+| Smallest Vds - Vdsat over the devices meant to be saturated (TIA input and source devices, PA tail and trim, common-mode amplifier, bias copies, the DAC's units that are on), at 1 and 11 uA of light with the code that the search finds at 6 uA (`headroom`) | at least 50 mV | 101.5 | 116 | 66.61 | 77.25 | 83.43 | extracted |
+| Lane model's input noise against the transistors' .noise at the same corner, both from 10 MHz to 1 GHz: the band of the model's post-amplifier noise record over its transimpedance against the band of the .noise output density over the midband transimpedance, error magnitude (`model_noise`) | at most 10 % | 0.1883 | 0.5267 | 0.3555 | 0.4874 | 0.4964 | model and extracted |
 | Offset DAC bit currents against their binary weights of the mean LSB from code 63, largest error over the six bits, magnitude (`dac_weight_error`) | at most 0.5 LSB | 0.0002246 | 0.001319 | 0.001858 | 0.0002277 | 0.000191 | schematic |
+| Current from VDD of one lane with en low while the array's clock runs, averaged over 16 clock periods once its bias has emptied; leakage of the transistors and kit cells, the search's flops run in Icarus and are not in it (`lane_off`) | at most 1 uA |  |  |  |  | 0.01201 | extracted |
+| Wake-up time of a lane in the 32-lane array: en rising to done, the worst over eight phases of en against the shared clock, on the lane model and the RTL in Icarus (`array_wake_time`) | at most 4 us | 3.5 |  |  |  |  | model and RTL, Icarus |
+| 32-lane array: the worst lane's ibias from bias_array through the rails into its bias cell, against 20 uA, magnitude (`array_bias_error`) | at most 2 % | 0.07524 | 0.05802 | 0.09661 | 0.1543 | 0.332 | schematic |
+| 32-lane array: 3 sigma of the lanes' ibias about their mean, every fixed-seed mismatch sample (`array_bias_spread`) | at most 2 %, every one of 5 samples | 1.309 |  |  |  |  | schematic |
+| 32-lane array: largest move of any other lane's ibias while one lane's en rises and falls again. A lane's threshold moves with its ibias by at most the DAC's full scale of 15.9 uA times the fractional error, so 1 % moves it by 0.16 uA, which with the worst residual after calibration (0.283 uA) and the worst threshold drift (0.023 uA) stays within the specification's 0.6 uA of input offset (`array_wake_excursion`) | at most 0.2 uA | 0.09726 | 0.09927 | 0.08477 | 0.09898 | 0.1055 | schematic |
+| 32-lane array: time from en rising until the woken lane's ibias is within 1 % of its final value and its vbn, vbp and vbd within 5 mV of theirs, within the lane's internal reset after en rises (`array_wake_settle`) | at most 0.7 us | 0.3191 | 0.3519 | 0.3541 | 0.297 | 0.2938 | schematic |
 
 The drawn core's own row, in its own configuration:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Main TIA loop phase margin on the core alone, with the bench's own bias into vbn and vbp (`core_tia_phase_margin`) | at least 60 deg | 67.28 | 66.11 | 65.83 | 69.43 | 68.88 | extracted |
+| Main TIA loop phase margin on the core alone, with the bench's own bias into vbn and vbp (`core_tia_phase_margin`) | at least 60 deg | 67.18 | 66 | 65.73 | 69.31 | 68.79 | extracted |
 
 Two crossings of the ranges, kept as corners of a small configuration with the rows that they
 once broke (`doc/crossings.md`):
 
 | Row | Limit | ff_cold_high_rc | ss_cold_high_vdd | Source |
 |---|---|---|---|---|
-| Phase margin of the PA common-mode loop (`pm_cm`) | at least 45 deg | 50.93 | 56.06 | extracted |
+| Phase margin of the PA common-mode loop (`pm_cm`) | at least 45 deg | 50.41 | 55.69 | extracted |
 | Comparator filter settled within 4 mV of its final value from the rails, by the deciding edge, before the search samples (`comp_settle`) | at most 375 ns | 324 | 324 | schematic |
 
-Before calibration the input offset reaches 1.00 uA (ff_cold); after it, the search at dc on the
-transistors leaves at most 0.169 uA (tt) and the model's search 0.283 uA (ss_cold), and the row
-judges the larger of the two. The lane's final code for the 6 uA average is 23 or 24 over the
+Before calibration the input offset reaches 0.96 uA (ff_cold); after it, the search at dc on the
+transistors leaves at most 0.171 uA (ff_cold) and the model's search 0.233 uA (ss_cold), and the
+row judges the larger of the two. The lane's final code for the 6 uA average is 23 or 24 over the
 corners, against 24 at nominal.
 
 The residual after calibration and the drift of the threshold at the held code add up, per
 corner, to well within the specification's 0.6 uA. The residual is the worst of the 30 mismatch
 samples (`offset_after_cal`), the drift the largest move to the other supply and temperature ends
-at the corner's own code (`threshold_drift`), both from the same run:
+at the corner's own code, with the lane's ibias from `bias_array` (`threshold_drift`), both from
+the same run:
 
 | Corner | Residual after calibration | Drift over the range | Together |
 |---|---|---|---|
-| tt | 0.169 uA | 0.012 uA | 0.182 uA |
-| ss_hot | 0.152 uA | 0.022 uA | 0.175 uA |
-| ss_cold | 0.283 uA | 0.023 uA | 0.306 uA |
-| ff_cold | 0.191 uA | 0.019 uA | 0.209 uA |
-| ff_hot | 0.197 uA | 0.015 uA | 0.212 uA |
+| tt | 0.213 uA | 0.014 uA | 0.227 uA |
+| ss_hot | 0.197 uA | 0.018 uA | 0.215 uA |
+| ss_cold | 0.233 uA | 0.022 uA | 0.255 uA |
+| ff_cold | 0.188 uA | 0.017 uA | 0.205 uA |
+| ff_hot | 0.162 uA | 0.024 uA | 0.186 uA |
 
 ## Curves
 
 The plots are drawn by `doc/plots.py` (`make plots`) from the run folders of the clean-clone
-run of `.ci/run` on commit e6c1282, and the drawn core by `layout/plot.py` (`make layout-plot`)
+run of `.ci/run` on commit 14b34ca, and the drawn core by `layout/plot.py` (`make layout-plot`)
 from the GDS that `make gds` draws at the same commit.
 
 ![Differential transimpedance at the five corners](transimpedance.png)
@@ -241,7 +253,7 @@ The core: main TIA (west), post amplifier, dummy TIA (east), the capacitor strip
 |---|---|---|---|
 | Rate | 4 Gb/s | 500 Mb/s | nfet_01v8 reaches an f_T near 60 GHz at the TIA's bias, and the input node holds about 220 fF with the Miller share of C_gd |
 | TIA input device | C_I near 0.3 C_PD | C_I near 0.10 C_PD (16 um, R_F 18.6 kOhm) | the optimum is found at the TIA's fixed current, each width judged with the device figures of its own current density, and with the damping held at 0.71 (`doc/tia_sizing.md`) |
-| TIA damping | 0.71 | 0.701 (main) and 0.716 (dummy) at tt on the extracted core, 65 deg or more of phase margin at every corner | in nfet_01v8 the A0 C_gd term dominates the damping, so it is set by the amplifier's own pole: 20 fF at each TIA output, and a replica of the PA's input at the dummy's output |
+| TIA damping | 0.71 | 0.699 (main) and 0.715 (dummy) at tt on the extracted core, 65 deg or more of phase margin at every corner | in nfet_01v8 the A0 C_gd term dominates the damping, so it is set by the amplifier's own pole: 20 fF at each TIA output, and a replica of the PA's input at the dummy's output |
 | TIA current | drain resistor | pfet source from the bench reference carrying most of it | holds the TIA current over supply and temperature, so that R_D sets the gain |
 | Reference | single-ended, to a mid-supply level | identical dummy TIA with its own 100 fF and a DAC replica, RC filtered | the dummy's output is the main TIA's zero-signal level at every corner |
 | Post amplifier | PA2 with its tail trimmed by the offset loop | lvt pair at one V_GS below the TIA output, loads sized for the limiter's switching point, common-mode loop to a replica inverter | the TIA output sits at only 0.78 to 0.86 V, and the inverter limiter rejects no common mode |

@@ -119,8 +119,8 @@ their names under a layout fault.
 
 ## Checks
 
-`make layout` on this drawing (the drawing of the work tree based on acdcada, with the
-power-down devices) ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in
+`make layout` on this drawing (commit 626ba36, with the power-down devices, run on the work tree
+that became that commit) ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, LVS matched by netgen (35 devices and 13 ports), and the row on the core
 alone, `core_tia_phase_margin` (the main TIA's loop with the bench's own bias,
 `benches/core_loop.sp`), at 65.7 deg (ss_cold) to 69.3 deg (ff_cold) over the five corners,
