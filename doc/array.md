@@ -186,6 +186,13 @@ took 96 minutes of one core with other simulations on the machine. It failed:
   neighbours. Commit d607cc3 measures done against the supply and writes both.
 
 The cause is not known. The CI bench `array_xtalk`, with the victim at the code of a dc search
-and no logic running, meets its rows at every corner. A shortened run of the deck of d607cc3 to
-4.4 us, which writes the lanes' done and the victim's code, was started to find the cause and had
-not finished when this was written.
+and no logic running, meets its rows at every corner. A shortened run of the deck of d607cc3, to 4.4 us
+and on the lane with the 0.5 pF behind each limiter stage's header, wrote the lanes' done and the
+victim's code (`signoff sim` at tt, 57 minutes of one core alongside a CI run). There the victim's
+search ended at code 24 with done high at 3.7 us, as did the east lane's, and over 340 bits from
+3.7 us the victim had 0 errors and an eye of 0.959 UI, the last 0.4 us of them after the west
+neighbour woke at 4 us; the west lane's dout went high while its search waited, as it should with
+code 0. The 626ba36 run had failed before the wake, from the start of the PRBS, so the two runs
+differ in the lane's circuit (the limiter's decoupling) and not only in the deck. The whole case
+to 8.4 us on the present circuit, with the west lane's search and the victim's PRBS after it, has
+not been run.
