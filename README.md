@@ -92,7 +92,8 @@ clone of commit 14b34ca with an empty HOME and a copy of `shared/` beside it, at
 corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
 -40 C) and ff_hot (1.98 V, 85 C), with passives following the process. The run ended in
 `SIGNOFF PASS` for the core, the lane with the array's rows and the crossings, with the five
-planted faults caught, and exit 0, after 32 min 10 s on 8 cores with another simulation on the machine (`doc/ci_time.md`). The worst corner is given. The
+planted faults caught, and exit 0, after 32 min 10 s on 8 cores with another simulation on the machine; the run of 95d1ba6, with
+the same values, took 23 min 19 s (`doc/ci_time.md`). The worst corner is given. The
 datasheet gives every row at every corner, with its curves.
 
 Source: **extracted** means that the bench simulates the extraction of the drawn core

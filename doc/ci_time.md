@@ -7,7 +7,13 @@ two. signoff queues the benches of the locked rows first, in the order of the li
 the project's rows in the order of `signoff/dhow_lane.toml`, so the array's crosstalk and drift
 rows head the project's rows. Every bench that includes the core simulates its extraction.
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 8277500 with an empty HOME
+The last clean-clone run, of commit 95d1ba6 (the array's docs on top of 14b34ca, the same
+benches), took 23 min 19 s, with one single-thread simulation on the machine for its first 14
+minutes: the benches of `signoff/dhow_lane.toml` 1226 s by signoff's own figure, about 155 CPU
+minutes in all, the lane 483 s a corner on average (513 s at most) and the offset bench 29.4 s a
+run. Every value matched the runs below.
+
+The table is from the run of `.ci/run` on a clean clone of commit 8277500 with an empty HOME
 and a copy of `shared/` beside it, on an 8-core machine that also ran one single-thread simulation
 of the whole crosstalk case (`make array-xtalk`, until 20 minutes in) and then a shortened one.
 The final commit, 14b34ca, differs only in the order of the project's rows; its clean-clone run
@@ -56,8 +62,9 @@ The run of commit e6c1282 took 14 min 31 s and about 110 CPU minutes. Three thin
   e6c1282 run gave 377 s a corner with eight runs at once, about 1.25 times slower.
 
 A machine of the same kind that is 1.7 times slower, as one was when the lane deck was first
-committed, would take about 53 minutes for this CI, over the 30-minute aim; the longest single run,
-the lane at a corner, would take about 19 minutes, under signoff's 30-minute stop. These are
+committed, would take about 40 minutes for this CI at the pace of the 95d1ba6 run and about 53 at
+that of the 8277500 run, over the 30-minute aim either way; the longest single run, the lane at a
+corner, would take about 15 to 19 minutes, under signoff's 30-minute stop. These are
 estimates from this machine's figures; no run was made on a slower machine. The offset bench's
 150 runs (a 30-sample mismatch row at five corners, locked) and the lane's five corners are three
 quarters of the CPU time.
