@@ -36,6 +36,12 @@ SOURCES = {
 }
 FIGURE_SOURCES = {"offset.comp_offset_mv": "extracted"}
 
+# a row whose figure a reader could take for the transistor lane's
+SOURCE_NOTES = {
+    "q_at_1uapp": "model alone; the transistor lane fails at 1 uA peak-to-peak at ss_cold "
+                  "(bit errors with no noise)",
+}
+
 
 class RowsError(Exception):
     pass
@@ -108,6 +114,7 @@ def table(config, path):
         source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench))
         if source is None:
             raise RowsError(f"no source known for bench {bench}")
+        source = SOURCE_NOTES.get(row["name"], source)
         about = row["about"].replace("|", "\\|")
         lines.append(f"| {about} (`{row['name']}`) | {limit(row)} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)

@@ -120,7 +120,7 @@ runs on the extracted core.
 | Headroom, smallest Vds - Vdsat of the devices meant to be saturated, at 1 and 11 uA | at least 50 mV | 67 mV (common-mode tail) | ss_cold | extracted |
 | Model bandwidth against the transistors', error | at most 10 % | 1.97 % | ff_cold | model and extracted |
 | Model input noise against the transistors' `.noise`, 10 MHz to 1 GHz, error | at most 10 % | 0.53 % | ss_hot | model and extracted |
-| Q at 1 uA peak-to-peak, PRBS-15 (stretch) | at least 7 | 9.49 (12.9 at ss_cold) | ff_hot | model |
+| Q at 1 uA peak-to-peak, PRBS-15 (stretch) | at least 7 | 9.49 (12.9 at ss_cold) | ff_hot | model alone; the transistor lane fails at 1 uA peak-to-peak at ss_cold (bit errors with no noise) |
 | Start-up after a supply ramp | at most 5 us | 0.485 us | ss_cold | extracted |
 | PA output common mode against the limiter's switching point | at most 50 mV | 6.7 mV | ff_hot | extracted |
 | PA common-mode loop phase margin | at least 45 deg | 49.3 deg | ff_cold | extracted |
@@ -161,9 +161,10 @@ threshold moves by at most 0.024 uA when the lane goes to the other supply end, 
 temperature end or both, so the worst residual and the drift together stay under 0.26 uA of the
 0.6 uA allowed. The datasheet gives both per corner.
 
-Per corner, from the same run (transistor figures from the extracted core, Q on the model). The
-model's noise is compared over 10 MHz to 1 GHz, the band it is fitted on, against the same band
-of the transistors' `.noise` (`doc/model.md`):
+Per corner, from the same run (transistor figures from the extracted core, Q on the model). The Q
+is the model's alone and is no margin of the transistor lane, which fails at 1 uA peak-to-peak at
+ss_cold, with bit errors and no noise. The model's noise is compared over 10 MHz to 1 GHz, the band
+it is fitted on, against the same band of the transistors' `.noise` (`doc/model.md`):
 
 | Corner | Transimpedance | Bandwidth | Model bandwidth | Noise, 1 kHz to 1 GHz | Noise, 10 MHz to 1 GHz | Model, 10 MHz to 1 GHz | TIA PM | Damping, main | CM PM | Eye | Power | Code | Drift | Headroom | Q |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -148,7 +148,7 @@ same run and corner from block runs on the extracted core; **routed logic** mean
 | Same flow: worst hold slack at the slow and fast Liberty corners, 5% derate (`flow_hold_slack`) | at least 0 ns | 0.2009 |  |  |  |  | routed logic |
 | Same flow: routing and DRC violations of the routed block (`flow_violations`) | at most 0 violations | 0 |  |  |  |  | routed logic |
 | Input-referred noise, stretch (`input_noise_stretch`) | at most 60 nA rms (stretch) | 41.87 | 41.62 | 36.82 | 42.53 | 48.26 | extracted |
-| Q factor at 1 uA peak-to-peak, PRBS-15 on the lane model (`q_at_1uapp`) | at least 7 (stretch) | 11.19 | 11.42 | 12.85 | 10.58 | 9.485 | model |
+| Q factor at 1 uA peak-to-peak, PRBS-15 on the lane model (`q_at_1uapp`) | at least 7 (stretch) | 11.19 | 11.42 | 12.85 | 10.58 | 9.485 | model alone; the transistor lane fails at 1 uA peak-to-peak at ss_cold (bit errors with no noise) |
 | Crosstalk in the array: PRBS-7 bits compared on a victim lane at the code that the search finds at 6 uA, between two neighbours receiving the complement, on bias_array and the rails of one eight-lane bond wire (`array_xtalk_bits`) | at least 254 bits | 254 | 254 |  |  |  | extracted |
 | Crosstalk in the array: bit errors of the victim in those bits (`array_xtalk_errors`) | at most 0 errors | 0 | 0 |  |  |  | extracted |
 | Crosstalk in the array: horizontal eye of the victim (`array_xtalk_eye`) | at least 0.6 UI | 0.9718 | 0.9359 |  |  |  | extracted |

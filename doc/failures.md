@@ -348,3 +348,16 @@ switching kept moving, so the time step shrank. Fix: 0.5 pF of MOS capacitance o
 switched supply; the same deck then took 482 s. The same capacitor behind the comparator's header
 was tried and left out: it held vdd_comp up after en fell, cmp drifted through mid-supply, and
 the logic's input buffer drew 7.8 uA at ff_hot.
+
+## The lane at 1 uA peak-to-peak at ss_cold
+
+A transistor run of the lane outside the project's benches, at ss_cold with the code held at the one
+that the lane's own search finds there and PRBS-7 at 1 uA peak-to-peak about 6 uA without noise,
+made bit errors on dout, while the post amplifier's and the first limiter stage's outputs stayed
+open. Dc sweeps of the light up and down cross at the same light, so nothing latches. Cause: at this
+corner the later limiter stages do not follow so small a first-stage output. The project missed it
+because Q is taken on the model at the post amplifier's output, the model's limiter resolves any
+sign, and no transistor bench sends data below the specification's swing of 10 uA peak-to-peak. Fix:
+none in the circuit, because no binding row asks for 1 uA peak-to-peak. The README, the datasheet
+and the model document say that the stretch row's Q is the model's alone. That run was not repeated
+here.

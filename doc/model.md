@@ -140,6 +140,10 @@ over the bits it simulates, the training included.
 - Supply and bias noise, and the start-up: the model starts settled, with its reference at the
   dummy's dc level.
 - The limiter's common mode, and any conversion of it to a difference.
+- The limiter's response to a small input. The model's limiter resolves an input of any size,
+  while on transistors at ss_cold the lane fails at 1 uA peak-to-peak, with bit errors on dout
+  although the post amplifier's and the first limiter stage's outputs stay open. Q on the model
+  therefore does not show that the lane receives 1 uA peak-to-peak.
 
 ## Agreement with the transistors
 
