@@ -34,11 +34,10 @@ SOURCES = {
     "lane_off": "extracted",
     "array_wake_time": "model and RTL, Icarus",
 }
-FIGURE_SOURCES = {"offset.comp_offset_mv": "extracted"}
-
-# a row whose figure a reader could take for the transistor lane's
-SOURCE_NOTES = {
-    "q_at_1uapp": "model alone; the transistor lane fails at 1 uA peak-to-peak at ss_cold "
+# the q figure is the model's alone, where a reader could take it for the transistor lane's
+FIGURE_SOURCES = {
+    "offset.comp_offset_mv": "extracted",
+    "eye_long.q": "model alone; the transistor lane fails at 1 uA peak-to-peak at ss_cold "
                   "(bit errors with no noise)",
 }
 
@@ -114,7 +113,6 @@ def table(config, path):
         source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench))
         if source is None:
             raise RowsError(f"no source known for bench {bench}")
-        source = SOURCE_NOTES.get(row["name"], source)
         about = row["about"].replace("|", "\\|")
         lines.append(f"| {about} (`{row['name']}`) | {limit(row)} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
